@@ -1,0 +1,23 @@
+Rudder-Slope burst: wake from a supply ramp, alternation, 200-clock noise-shaped sine
+.include ../spice/rudder_slope.spice
+.include harness.spice
+
+.param fast=1
+.param tclk={fast > 0.5 ? 0.5n : 2n}
+.include $ROOT/build/patterns/burst.spice
+
+vsup vdd 0 pwl(0 0 20n {vdd})
+vclk clksrc 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
+vvcm vcmsrc 0 0.6
+xsys vdd clksrc code2 code1 code0 ensrc vcmsrc ready outp outn bench_system
+
+.tran 5p {t_stop} 0 {tclk/20}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(ready)
+run
+wrdata wave.txt v(outp) v(outn) v(ready)
+.endc
+.end

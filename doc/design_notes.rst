@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a design failure met on the way, with its cause and its fix. Figures come from the
+schematic, and each names the testbench that showed it.
+
+Current path
+------------
+
+Toggle leak with saturated switches (first attempt)
+   With the cascode below a saturated 0.15 um switch pair, every toggle moved charge between the
+   outputs in proportion to (OUTP - OUTN): 11.4 fC for 7 unit weights at 0.3 V, or 5.4 fF per unit
+   weight toggled at tt fast (``core_toggle.sp``). The short switch has little intrinsic gain, so
+   its source node follows the output it feeds (0.052 V/V P, 0.079 V/V N) on about 41 fF per
+   unit. A model of the 200-clock burst turns this into 5.8% tracking error. The switch node was
+   then moved, see the next entry.
+
+Toggle leak with the cascode above the switches (second attempt)
+   Triode switches with full-swing gates under one cascode per output per bit removed the
+   on-level replicas, but the leak stayed at 5.2 fF per unit at tt fast. The switch node now
+   carries the drain of the large unit source, which runs close to the triode edge (about 128 fF
+   P and 270 fF N per unit), and it still follows the output by the cascode's feedback. With
+   ideal unit sources the same circuit gives 0.38 fF per unit. The third attempt is recorded
+   below.
+
+Slow start-up with on-level decoupling
+   The first cut decoupled the switch on-levels with 48 pF and 36 pF, which had to slew 0.7 V at
+   every wake, and its charge helpers tripled the gate-line capacitance. No line was within 1%
+   after 500 ns (``bias_startup.sp``). Full-swing gates removed the on-levels and their
+   decoupling.
+
+Mirror cell with a short upper device
+   An upper device of 0.5 um changed the mirrored current by about 13% per volt, which put the
+   unit current 1.9% (fast) and 6% (slow) off. The upper device is now 1 um and the lower 2 um.
+
+NMOS-only iref pass switch
+   With the reference node near 0.65 V the short NMOS pass device barely conducted, the iref pin
+   rose and the testbench mirror was starved (44.7 uA). The pass device is a transmission gate.
+
+Replica drain away from the array's
+   The NMOS replica's cascode drain sat at vbn instead of near the switch node, which put the P/N
+   match at +3.6% at tt fast. A longer replica cascode and a larger source drop brought it to
+   +0.4%.
+
+Switch driver
+-------------
+
+Clock to gate of 325 ps
+   Standard-cell clock buffers (3 to 4 um) drove about 60 fF per phase through four gate stages.
+   The flip-flop's clocked output stage now drives the final inverter directly, with clock
+   buffers three to six times larger (254 ps at tt, ``driver_tt.sp``).
+
+N pair crossing low
+   The clock complement fell one gate ahead of the clock, so the retimed output rose early and
+   fell late, and both N switches were off at the crossing (0.09 V). One more inversion in the N
+   lines lets their turn-on follow the early edge.
+
+Up/down edge mismatch of 52 ps
+   The inverted data of bit 4 came from a minimum inverter into a 35 fF master stage and did not
+   settle within half a period. Both lines of a pair are now fed by cells of equal strength
+   (0.02 ps).
+
+Neutral one clock late in the fast range
+   The sequencer's requests arrive about 400 ps after the tick edge, too late for the N lines'
+   select and master stage before the next 2 GHz edge. The requests are pipelined by one common
+   flip-flop each.
+
+Measurements
+------------
+
+Tracking sampled at the turning points
+   Sampling the differential output exactly where the slope changes counted any rounding of the
+   corners as error: a 30 ps first-order lag gave 0.61% and a 60 ps lag 1.22% in the fast range,
+   with no error in the integral itself. The output is now sampled half a clock after each
+   turning point and compared with the ideal integral at the same instant.
+
+Wake step rule failing on its own last step
+   The last step of the alternation ends on the corner into the sine, which rounds differently
+   from the alternation's own corners, so no clock ever met the 1% rule. Only steps whose both
+   ends are alternation corners are judged and averaged.

@@ -1,0 +1,88 @@
+* current path, array, three switch quads and one cascode gate line per output and side
+
+.include rs_array.spice
+.include rs_quad.spice
+
+* every cascode into one output shares a gate line set by a replica unit whose cascode
+* drains into that output. the amplifier holds the replica's switch node at the reference,
+* so a switch node sits at the same voltage whichever output its bit feeds and no charge
+* is carried from one output to the other at a toggle
+.subckt rs_core_pline vdd vss vbp vbn ref out g
+xrs x vbp vdd vdd sg13_lv_pmos w=10u l=2u $ tenth of a unit at unit density
+xrw y vss x vdd sg13_lv_pmos w=0.8u l=0.13u $ unit switch density, on
+xrc out g y vdd sg13_lv_pmos w=2u l=0.5u $ unit cascode density, drains into the output like the array
+xin1 da x tail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 10 uA each, saturated down to the ss_cold input level
+xin2 db ref tail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ matches xin1
+xtail tail vbn vss vss sg13_lv_nmos w=10u l=7u ng=2 $ unit density, 20 uA fast and 5 uA slow
+xla da da vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ wide for a low vsg, keeps xin1 saturated at ss_cold
+xlb db db vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xla
+xma m da vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
+xmb g db vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
+xmn m m vss vss sg13_lv_nmos w=4u l=0.5u $ folds side a to the output
+xmo g m vss vss sg13_lv_nmos w=4u l=0.5u $ matches xmn
+xdec g vdd cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+.ends rs_core_pline
+
+.subckt rs_core_nline vdd vss vbp vbn vtrim ref out g
+xrs x vbn vss vss sg13_lv_nmos w=2.5u l=7u $ tenth of a unit at unit density
+xrt x vtrim vss vss sg13_lv_nmos w=0.3u l=7u $ trim leg density
+xrw y vdd x vss sg13_lv_nmos w=0.4u l=0.13u $ unit switch density, on
+xrc out g y vss sg13_lv_nmos w=1u l=0.5u $ unit cascode density, drains into the output like the array
+xin1 da x tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ 11.4 uA each, low input level
+xin2 db ref tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ matches xin1
+xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 $ unit density, 22.8 uA fast and 5.7 uA slow
+xla da da vss vss sg13_lv_nmos w=2u l=0.5u $ diode load
+xlb db db vss vss sg13_lv_nmos w=2u l=0.5u $ matches xla
+xma m da vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
+xmb g db vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
+xmp m m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ folds side a to the output
+xmo g m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xmp
+xdec g vss cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+.ends rs_core_nline
+
+.subckt rs_core vdd vss vbp vcp vbn vcn vtrim gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn
+xarray vdd vss vbp vbn vtrim xp4 xp2 xp1 xn4 xn2 xn1 rs_array
+xq4 vdd vss gcpp gcpn gcnp gcnn xp4 xn4 gpp4 gpn4 gnp4 gnn4 outp outn rs_quad units=4
+xq2 vdd vss gcpp gcpn gcnp gcnn xp2 xn2 gpp2 gpn2 gnp2 gnn2 outp outn rs_quad units=2
+xq1 vdd vss gcpp gcpn gcnp gcnn xp1 xn1 gpp1 gpn1 gnp1 gnn1 outp outn rs_quad units=1
+
+* switch node references, a fifth of a unit through replica switch and cascode
+xrps refp vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ unit density
+xrpw rpy vss refp vdd sg13_lv_pmos w=1.6u l=0.13u $ unit switch density, on
+xrpc mid vcp rpy vdd sg13_lv_pmos w=4u l=0.5u $ unit cascode density
+xrns refn vbn vss vss sg13_lv_nmos w=5u l=7u $ unit density
+xrnt refn vtrim vss vss sg13_lv_nmos w=0.6u l=7u $ trim leg density
+xrnw rny vdd refn vss sg13_lv_nmos w=0.8u l=0.13u $ unit switch density, on
+xrnc mid vcn rny vss sg13_lv_nmos w=2u l=0.5u $ unit cascode density
+* both replicas drain into one node that two weak diodes hold near half the supply, as the
+* outputs sit in the window, so the references see the array's drain bias and not a rail
+xmdn mid mid vss vss sg13_lv_nmos w=0.5u l=4u $ weak, takes up the replica mismatch
+xmdp mid mid vdd vdd sg13_lv_pmos w=1u l=4u $ weak, about twice xmdn's w for the pmos mobility
+
+* cascode gate lines
+xlpp vdd vss vbp vbn refp outp gcpp rs_core_pline
+xlpn vdd vss vbp vbn refp outn gcpn rs_core_pline
+xlnp vdd vss vbp vbn vtrim refn outp gcnp rs_core_nline
+xlnn vdd vss vbp vbn vtrim refn outn gcnn rs_core_nline
+
+* wire loads
+xwop outp vss cparasitic c=40f $ output bus across three quads and the reset switches
+xwon outn vss cparasitic c=40f
+xwp4 xp4 vss cparasitic c=12f $ four unit drains to the quad
+xwp2 xp2 vss cparasitic c=8f
+xwp1 xp1 vss cparasitic c=5f
+xwn4 xn4 vss cparasitic c=12f
+xwn2 xn2 vss cparasitic c=8f
+xwn1 xn1 vss cparasitic c=5f
+xwbp vbp vss cparasitic c=60f $ gate lines run the length of the array
+xwcp vcp vss cparasitic c=60f
+xwbn vbn vss cparasitic c=60f
+xwcn vcn vss cparasitic c=60f
+xwtr vtrim vss cparasitic c=60f
+xwgpp gcpp vss cparasitic c=60f
+xwgpn gcpn vss cparasitic c=60f
+xwgnp gcnp vss cparasitic c=60f
+xwgnn gcnn vss cparasitic c=60f
+xwrp refp vss cparasitic c=20f $ references run to both lines of a side
+xwrn refn vss cparasitic c=20f
+.ends rs_core

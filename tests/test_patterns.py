@@ -1,0 +1,217 @@
+import json
+import re
+
+import numpy as np
+import pytest
+
+from model import FS, UNIT_V
+from model import patterns
+from model.encoder import encode, integral
+from model.patterns import PatternError, build, first_honoured, json_text, read_counts, spice_text, write_all
+
+COUNTS = {"CHARGE_FAST": 20, "CHARGE_SLOW": 5, "SETTLE_FAST": 50, "SETTLE_SLOW": 13}
+FIRST = {"fast": 368, "slow": 100}
+
+
+def pwl_points(text, name):
+    match = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", text, flags=re.M | re.S)
+    assert match, name
+    fields = match.group(1).replace("\n+", " ").split()
+    values = {"0": 0.0, "{vdd}": 1.0}
+    times = [float(field[:-1]) * 1e-12 if field.endswith("p") else float(field) for field in fields[0::2]]
+    return np.array(times), np.array([values[field] for field in fields[1::2]])
+
+
+def decoded_codes(text, tclk, count):
+    """Code seen by each rising edge, read back from the three PWL sources."""
+    sample = (np.arange(count) + 0.5) * tclk
+    code = np.zeros(count, dtype=int)
+    for bit in (2, 1, 0):
+        times, levels = pwl_points(text, f"vcode{bit}")
+        code += (np.interp(sample, times, levels) > 0.5).astype(int) << bit
+    return code
+
+
+def test_first_honoured_from_explicit_counts():
+    assert first_honoured(80, True, COUNTS) == 80 + 4 + 4 * (1 + 20 + 50)
+    assert first_honoured(20, False, COUNTS) == 20 + 4 + 4 * (1 + 5 + 13)
+    with pytest.raises(PatternError):
+        first_honoured(80, True, {"CHARGE_FAST": 20})
+
+
+def test_counts_read_from_sequencer_localparams(tmp_path):
+    source = tmp_path / "rs_sequencer.sv"
+    source.write_text(
+        "module rs_sequencer;\n"
+        "  // CHARGE_FAST = 99 in a comment must not count\n"
+        "  localparam logic [5:0] CHARGE_FAST = 6'd20;\n"
+        "  localparam int CHARGE_SLOW = 5, SETTLE_FAST = 50;\n"
+        "  localparam logic [5:0] SETTLE_SLOW = 6'h0d;\n"
+        "  localparam logic [1:0] CHARGE = 2'd1;\n"
+        "endmodule\n")
+    assert read_counts(source) == COUNTS
+
+
+def test_counts_fail_loudly(tmp_path):
+    with pytest.raises(PatternError, match="cannot read"):
+        read_counts(tmp_path / "absent.sv")
+    source = tmp_path / "rs_sequencer.sv"
+    source.write_text("localparam CHARGE_FAST = 20;\nlocalparam CHARGE_SLOW = 5;\nlocalparam SETTLE_FAST = 50;\n")
+    with pytest.raises(PatternError, match="SETTLE_SLOW"):
+        read_counts(source)
+    source.write_text("localparam CHARGE_FAST = WIDTH;\n")
+    with pytest.raises(PatternError, match="CHARGE_FAST"):
+        read_counts(source)
+
+
+def test_command_fails_without_sequencer(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(patterns, "SEQUENCER", tmp_path / "absent.sv")
+    assert patterns.main([str(tmp_path / "out")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("range_name", ["fast", "slow"])
+def test_time_base(range_name):
+    pattern = build("burst", range_name, COUNTS)
+    tclk = {"fast": 0.5e-9, "slow": 2e-9}[range_name]
+    assert pattern["tclk"] == tclk
+    assert pattern["n_en"] * tclk == pytest.approx(40e-9)
+    assert pattern["t_en"] == pytest.approx(40e-9 + tclk / 4)
+    assert pattern["n_first"] == FIRST[range_name]
+    assert pattern["t_stop"] == pytest.approx(pattern["n_clocks"] * tclk)
+    assert len(pattern["codes"]) == pattern["n_clocks"]
+    assert set(pattern["codes"][:pattern["n_first"]]) == {0}
+
+    text = spice_text(pattern)
+    np.testing.assert_array_equal(decoded_codes(text, tclk, pattern["n_clocks"]), pattern["codes"])
+    times, levels = pwl_points(text, "ven")
+    assert np.interp(pattern["t_en"] - 1e-12, times, levels) == 0
+    assert np.interp(pattern["t_en"] + 15e-12, times, levels) == pytest.approx(0.5)
+    assert np.interp(pattern["t_en"] + 31e-12, times, levels) == 1
+
+    # every code change starts at n T and takes 30 ps
+    times, levels = pwl_points(text, "vcode0")
+    rises = times[1:-1:2]
+    assert np.allclose(rises / tclk, np.round(rises / tclk))
+    assert np.allclose(times[2:-1:2] - rises, 30e-12)
+
+
+def test_burst_codes():
+    pattern = build("burst", "fast", COUNTS)
+    codes = np.array(pattern["codes"])
+    first = pattern["n_first"]
+    assert (pattern["alt_first"], pattern["alt_last"]) == (first, first + 15)
+    assert (pattern["sine_first"], pattern["sine_last"]) == (first + 16, first + 215)
+    assert pattern["n_clocks"] == first + 220
+    assert list(codes[first:first + 16]) == [7, 0] * 8
+
+    sine = codes[pattern["sine_first"]:pattern["sine_last"] + 1]
+    target = FS * np.sin(2 * np.pi * np.arange(200) / 48)
+    np.testing.assert_array_equal(sine, encode(target, 0.36))
+    assert np.max(np.abs(integral(sine) - target)) <= 1 + 1.36 + 0.36
+    assert set(codes[pattern["sine_last"] + 1:]) <= {3, 4}
+
+
+def test_cmrand_codes():
+    pattern = build("cmrand", "slow", COUNTS)
+    first, last = pattern["random_first"], pattern["random_last"]
+    assert (first, last) == (100, 299)
+    codes = np.array(pattern["codes"][first:last + 1])
+    assert np.max(np.abs(integral(codes))) <= FS
+
+    target = patterns.random_target()
+    assert np.max(np.abs(target)) == pytest.approx(0.9 * FS)
+    assert target[0] == 0
+    spectrum = np.abs(np.fft.rfft(target - target.mean()))
+    assert np.all(spectrum[np.fft.rfftfreq(200) > 1 / 16] < 1e-9 * spectrum.max())
+    np.testing.assert_array_equal(codes, encode(target, 0.36))
+
+
+def test_cmrand_refuses_integral_beyond_full_scale(monkeypatch):
+    monkeypatch.setattr(patterns, "CMRAND_PEAK", 1.1)
+    with pytest.raises(PatternError, match="beyond FS"):
+        build("cmrand", "fast", COUNTS)
+
+
+@pytest.mark.parametrize("range_name", ["fast", "slow"])
+def test_inl_segments(range_name):
+    pattern = build("inl", range_name, COUNTS)
+    codes = np.array(pattern["codes"])
+    first = pattern["n_first"]
+    outp = 0.6 + UNIT_V * np.cumsum(np.where(np.arange(len(codes)) >= first, 2 * codes - 7, 0))
+
+    lead = pattern["lead_in"]
+    assert lead["first"] == first and lead["code"] == 0
+    assert outp[lead["last"]] <= 0.4 + 1e-12 < outp[lead["last"] - 1]
+
+    segments = pattern["segments"]
+    assert [segment["code"] for segment in segments] == [7, 0, 6, 1, 5, 2, 4, 3]
+    previous = lead["last"]
+    for segment in segments:
+        assert segment["first"] == previous + 1
+        held = codes[segment["first"]:segment["last"] + 1]
+        assert np.all(held == segment["code"])
+        path = outp[segment["first"] - 1:segment["last"] + 1]
+        if segment["code"] >= 4:
+            assert path[0] <= 0.4 + 1e-12 and path[-2] >= 0.8 - 1e-12 > path[-3]
+        else:
+            assert path[0] >= 0.8 - 1e-12 and path[-2] <= 0.4 + 1e-12 < path[-3]
+        previous = segment["last"]
+    assert pattern["n_clocks"] == previous + 1
+
+
+def test_power_and_cmloop_codes():
+    power = build("power", "fast", COUNTS)
+    first = power["n_first"]
+    assert power["codes"][first:first + 64] == [0, 7] * 32
+    assert power["n_clocks"] == first + 68
+    assert power["t_run"] == pytest.approx((first + 0.5) * 0.5e-9)
+
+    for range_name, count in (("fast", 640), ("slow", 160)):
+        loop = build("cmloop", range_name, COUNTS)
+        first = loop["n_first"]
+        assert loop["codes"][first:] == [3, 4] * (count // 2)
+        assert loop["tones_hz"] == [5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6]
+        assert loop["tone_amplitude_v"] == 1e-3
+        periods = (loop["window_stop"] - loop["window_start"]) / 200e-9
+        assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+        assert loop["window_stop"] == pytest.approx(loop["t_stop"])
+        assert loop["window_start"] >= first * loop["tclk"]
+
+
+def test_pd_holds_en_low():
+    for range_name, count in (("fast", 400), ("slow", 100)):
+        pattern = build("pd", range_name, COUNTS)
+        assert pattern["n_clocks"] == count and set(pattern["codes"]) == {0}
+        times, levels = pwl_points(spice_text(pattern), "ven")
+        assert not levels.any()
+
+
+def test_files_written(tmp_path):
+    written = write_all(tmp_path, COUNTS)
+    assert len(written) == 30
+    for bench in patterns.BENCHES:
+        for range_name in ("fast", "slow"):
+            spice = (tmp_path / f"{bench}_{range_name}.spice").read_text()
+            data = (tmp_path / f"{bench}_{range_name}.json").read_text()
+            assert "generated by model/patterns.py" in spice.splitlines()[0]
+            assert "model/patterns.py" in data.splitlines()[0]
+            loaded = json.loads(data)
+            assert loaded["bench"] == bench and loaded["range"] == range_name
+            assert re.search(r"^\.param t_stop=\d+p$", spice, flags=re.M)
+            for name in ("vcode2 code2 0 pwl(", "vcode1 code1 0 pwl(", "vcode0 code0 0 pwl(", "ven ensrc 0 pwl("):
+                assert name in spice
+            assert loaded == json.loads(json_text(build(bench, range_name, COUNTS)))
+
+
+def test_combined_file_selects_each_range(tmp_path):
+    write_all(tmp_path, COUNTS)
+    text = (tmp_path / "burst.spice").read_text()
+    assert "generated by model/patterns.py" in text.splitlines()[0]
+    fast = build("burst", "fast", COUNTS)["t_stop"]
+    slow = build("burst", "slow", COUNTS)["t_stop"]
+    assert f".param t_stop={{fast > 0.5 ? {round(fast * 1e12)}p : {round(slow * 1e12)}p}}" in text
+    for node in ("code2", "code1", "code0", "ensrc"):
+        assert f"bsel_{node} {node} 0 v = {{fast}} > 0.5 ? v({node}_f) : v({node}_s)" in text
+        assert f"v{node.replace('ensrc', 'en')}_f {node}_f 0 pwl(" in text
+        assert f"v{node.replace('ensrc', 'en')}_s {node}_s 0 pwl(" in text
