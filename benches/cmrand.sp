@@ -21,6 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xcore.vcm) v(ready)
 run
-wrdata wave.txt v(outp) v(outn) v(xcore.vcm) v(ready)
+let vcm = v(xcore.vcm)
+wrdata wave.txt v(outp) v(outn) vcm v(ready)
 .endc
 .end

@@ -63,7 +63,7 @@ xgnp1 gnp1 gnp1src vddpin 0 sg13g2_inv_1
 xgnn1 gnn1 gnn1src vddpin 0 sg13g2_inv_1
 
 xbias vddpin 0 irefpin pd_int charge fast_q vbp vcp vbn vcn vbc rs_bias
-xcore vddpin 0 vbp vcp vbn vcn vtrim
+xcore vddpin 0 vbp vcp vbn vcn vtrim pd_int
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn rs_core
 xcm vddpin 0 vcm vbc vbn outp outn reset_cm reset_dm pd_int vtrim rs_cmloop
 xwtrim vtrim 0 cparasitic c=30f

@@ -101,3 +101,52 @@ were also found by reading, and the table says for each what the circuit now doe
      - minor
      - Decks save only what they measure, and CI prints its wall time.
      - CI log
+   * - 13
+     - The DAC integrates from ready, before the user can deliver the first code. A user encoder
+       that holds code 0 and starts on ready is three clocks late, so OUTP falls 150 mV before
+       the first real code, and codes 3 and 4 drift by a unit each clock. The same happens
+       between the last code and en falling.
+     - serious
+     - Not fixed yet. A code-valid input retimed with d, which holds neutral and reset_dm until
+       the first valid code and returns to neutral when valid falls, is planned. Until then the
+       datasheet requires the first code at the first clock after ready.
+     - open (signoff/pending, code_valid_input)
+   * - 14
+     - Unit matching is budgeted at the median. With a sigma of 0.4% the median sample already
+       spends the whole circuit budget, and the worst of 20 samples has about 7 dB more weight
+       error, so model_sndr_mismatch would miss 42 dB.
+     - serious
+     - Not fixed yet. About 0.18% per unit is needed, about five times the source area, with
+       larger gate lines and a longer wake.
+     - open (signoff/pending, unit_matching_budget); model_sndr_mismatch when the model exists
+   * - 15
+     - vcm is a high-impedance input, but the reset switches used it to charge the 4 pF loads
+       and to absorb the array's P/N imbalance, which a 20 kohm source cannot do.
+     - serious
+     - vcm is now a gate load only. While reset_cm holds, a mid-supply divider inside rs_cmloop
+       precharges the loads and takes the imbalance, and the sense node starts from the outputs'
+       own level, so the loop moves the common mode onto vcm during SETTLE.
+     - every testbench drives vcm through 20 kohm (cm_excursion, wake_time, function)
+   * - 16
+     - The SNDR model omits the noise of the current sources. In the fast range it is about
+       -48 dBFS, above the jitter budget, so a circuit that the model puts at 42.3 dB gives about
+       41.3 dB.
+     - serious
+     - Not built yet. The model bench will take source, sink and bias noise from .noise at each
+       corner and range and give it a line in the SNDR budget.
+     - model bench (signoff/pending, model_source_noise)
+   * - 17
+     - The plan expected model_ideal to stay open, but the output noise transfer function
+       (1 - z^-1)(1 - 0.36 z^-1) lands inside the window under the fixed test.
+     - fatal for model_ideal
+     - The encoder uses (1 - z^-1)(1 - 0.36 z^-1) for every row. With ideal slopes it gives
+       51.98 dB under the fixed test, against 48.33 dB for the first-order code and 58.98 dB for
+       (1 - z^-1)^2.
+     - test_sndr (product encoder inside 51.1 to 53.1 dB); model_ideal when the model bench exists
+   * - 18
+     - A change of fast before the clock is reprogrammed made the sequencer count slow-range
+       ticks at the fast clock, so ready rose after about 36 ns instead of 140 ns.
+     - serious
+     - fast is latched only in OFF, on the tick after the release. A change while awake waits
+       for the next wake, and the clock must run at the matching rate before en rises.
+     - tb_rs_sequencer (fast change ignored while awake, range change through OFF)

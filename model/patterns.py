@@ -360,8 +360,9 @@ def core_text(pattern, counts=None):
                      f"{_time(low)} {{vdd}} {_time(low + EDGE)} 0)\n")
             continue
         text += (f"v{name}src {name}src 0 pwl(0 {{vdd}} {_time(step)} {{vdd}} {_time(step + EDGE)} 0)\n")
-    text += (f"vreadysrc ready 0 pwl(0 0 {_time(times['t_neutral_end'])} 0 "
-             f"{_time(times['t_neutral_end'] + EDGE)} {{vdd}})\n")
+    # ready rises in the clock period before the first honoured edge, as the driver's does
+    t_ready = pattern["n_first"] * pattern["tclk"]
+    text += f"vreadysrc ready 0 pwl(0 0 {_time(t_ready)} 0 {_time(t_ready + EDGE)} {{vdd}})\n"
     for name, levels in sources.items():
         text += _source(f"v{name}", f"{name}src", _gate_pwl(name, levels, pattern["tclk"], t_stop))
     return text

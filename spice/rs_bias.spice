@@ -6,21 +6,38 @@ xtop d g m s sg13_lv_nmos w={2u*n} l=1u ng={n} $ 7.14 uA per cell, flat within 1
 xbot m g s s sg13_lv_nmos w={0.5u*n} l=2u ng={n} $ w/l 0.25, runs in triode
 .ends rs_bias_ncell
 
-.subckt rs_bias_hcell d g s n=1
-* quarter-area cell for the charge helpers, keeps the nref load small for start-up
-xtop d g m s sg13_lv_nmos w={1u*n} l=0.5u ng={n} $ same w/l as rs_bias_ncell
-xbot m g s s sg13_lv_nmos w={0.25u*n} l=1u ng={n} $ same w/l as rs_bias_ncell
-.ends rs_bias_hcell
+.subckt rs_bias_punit vdd g sw c d
+* pmos unit in array order, source, switch and cascode
+xsrc x g vdd vdd sg13_lv_pmos w=100u l=2u ng=10 $ array source
+xsw y sw x vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ unit switch
+xcas d c y vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ unit cascode
+.ends rs_bias_punit
+
+.subckt rs_bias_nunit vss g sw c d
+* nmos unit in array order, source with trim leg at g, switch and cascode
+xcas d c y vss sg13_lv_nmos w=10u l=0.5u ng=1 $ unit cascode
+xsw y sw x vss sg13_lv_nmos w=4u l=0.13u ng=1 $ unit switch
+xsrc x g vss vss sg13_lv_nmos w=25u l=7u ng=2 $ array source
+xtrim x g vss vss sg13_lv_nmos w=3u l=7u ng=1 $ trim leg at vbn
+.ends rs_bias_nunit
 
 .subckt rs_bias vdd vss iref pd charge fast vbp vcp vbn vcn vbc
 
 * control inverters
 xpdbp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum, static
 xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xchbp chgb charge vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the helper supply switches
-xchbn chgb charge vss vss sg13_lv_nmos w=1u l=0.13u $ drives the helper supply switches
+xchbp chgb charge vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the line switches
+xchbn chgb charge vss vss sg13_lv_nmos w=1u l=0.13u $ drives the line switches
 xfsbp fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum, static
 xfsbn fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
+* the helper legs follow the line switches by a few hundred ps, so at the release the lines
+* are cut off before a helper node moves
+xdl1p dla chgb vdd vdd sg13_lv_pmos w=0.5u l=1u $ slow on purpose
+xdl1n dla chgb vss vss sg13_lv_nmos w=0.5u l=1u $ slow on purpose
+xdl2p chdb dla vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum
+xdl2n chdb dla vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum
+xdl3p chd chdb vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the leg switches
+xdl3n chd chdb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the leg switches
 
 * iref input, seven cells of 7.14 uA
 xirefn iref pdb nref vss sg13_lv_nmos w=8u l=0.13u ng=2 $ pass gate, nmos alone starves near 0.65 V
@@ -32,56 +49,77 @@ xnref nref pd vss vss sg13_lv_nmos w=1u l=0.13u $ holds every leg off in power-d
 xlbp1 vbp nref vss rs_bias_ncell n=2 $ 14.3 uA
 xlbp2 lbp2 nref vss rs_bias_ncell n=6 $ 42.9 uA more in the fast range
 xsbp2 vbp fast lbp2 vss sg13_lv_nmos w=4u l=0.13u $ leg switch
+xrp vdd vbp vss vcp vbp rs_bias_punit $ replica, its cascode drain closes the loop on vbp
 
-* pmos replica in array order, its cascode drain closes the loop on vbp
-xrps rpa vbp vdd vdd sg13_lv_pmos w=100u l=2u ng=10 $ array source
-xrpw rpy vss rpa vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ unit switch, on
-xrpc vbp vcp rpy vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ unit cascode
-
-* vbp charge helper, three replicas at three units
-xhps hps chgb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 $ supply switch, 2 mV drop at 171 uA
-xhpa hpa vbp hps vdd sg13_lv_pmos w=300u l=2u ng=30 $ 3x source
-xhpw hpy vss hpa vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 3x switch
-xhpc vbp vcp hpy vdd sg13_lv_pmos w=60u l=0.5u ng=6 $ 3x cascode
-xlh1 lh1 nref vss rs_bias_ncell n=6 $ 3x slow unit
-xsh1 vbp charge lh1 vss sg13_lv_nmos w=4u l=0.13u $ leg switch
-xlh2 lh2 nref vss rs_bias_ncell n=18 $ 3x fast unit, remainder
-xsh2 lh2a fast lh2 vss sg13_lv_nmos w=8u l=0.13u $ leg switch
-xsh3 vbp charge lh2a vss sg13_lv_nmos w=8u l=0.13u $ leg switch
+* vbp charge helper, six replicas on their own node
+* the helper cascodes take the vcp helper node, so the helper's release does not couple into vcp
+xhp1 vdd hbp vss hcp hbp rs_bias_punit $ six units at the unit density
+xhp2 vdd hbp vss hcp hbp rs_bias_punit $ as xhp1
+xhp3 vdd hbp vss hcp hbp rs_bias_punit $ as xhp1
+xhp4 vdd hbp vss hcp hbp rs_bias_punit $ as xhp1
+xhp5 vdd hbp vss hcp hbp rs_bias_punit $ as xhp1
+xhp6 vdd hbp vss hcp hbp rs_bias_punit $ as xhp1
+xhsa hbp chd hsa vss sg13_lv_nmos w=8u l=0.13u $ leg switch
+xhna hsa nh vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3 $ six slow units from the helper mirror
+xhsb hbp chd hsb vss sg13_lv_nmos w=16u l=0.13u $ leg switch
+xhsc hsb fast hsc vss sg13_lv_nmos w=16u l=0.13u $ leg switch
+xhnb hsc nh vss vss sg13_lv_nmos w=22.5u l=0.5u ng=9 $ six fast units, remainder
+xtbpn vbp charge hbp vss sg13_lv_nmos w=24u l=0.13u ng=4 $ line switch, well below the 250 ohm of the seven diodes
+xtbpp vbp chgb hbp vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ line switch, cancels most of the nmos charge
+xclhp hbp chd vdd vdd sg13_lv_pmos w=1u l=0.13u $ parks the helper off
 
 * pmos unit copy feeding the nmos replica
-xnps npa vbp vdd vdd sg13_lv_pmos w=100u l=2u ng=10 $ array source
-xnpw npy vss npa vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ unit switch, on
-xnpc vbn vcp npy vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ unit cascode
-* nmos replica in array order, gate taken from the cascode drain
-xnnc vbn vcn nny vss sg13_lv_nmos w=10u l=0.5u ng=1 $ unit cascode
-xnnw nny vdd nnx vss sg13_lv_nmos w=4u l=0.13u ng=1 $ unit switch, on
-xnns nnx vbn vss vss sg13_lv_nmos w=25u l=7u ng=2 $ array source
-xnnt nnx vbn vss vss sg13_lv_nmos w=3u l=7u ng=1 $ trim leg at vbn
+xnp vdd vbp vss vcp vbn rs_bias_punit $ copy of the unit
+xrn vss vbn vdd vcn vbn rs_bias_nunit $ nmos replica, gate taken from the cascode drain
 
-* vbn charge helper, three units on both sides
-xhns hns chgb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 $ supply switch
-xhnpa hnpa vbp hns vdd sg13_lv_pmos w=300u l=2u ng=30 $ 3x source
-xhnpw hnpy vss hnpa vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 3x switch
-xhnpc vbn vcp hnpy vdd sg13_lv_pmos w=60u l=0.5u ng=6 $ 3x cascode
-xhnnc vbn vcn hnny vss sg13_lv_nmos w=30u l=0.5u ng=3 $ 3x cascode
-xhnnw hnny vdd hnnx vss sg13_lv_nmos w=12u l=0.13u ng=3 $ 3x switch
-xhnns hnnx vbn hng vss sg13_lv_nmos w=75u l=7u ng=6 $ 3x source
-xhnnt hnnx vbn hng vss sg13_lv_nmos w=9u l=7u ng=3 $ 3x trim leg
-xhng hng charge vss vss sg13_lv_nmos w=100u l=0.13u ng=10 $ ground switch, 1 mV drop
+* helper mirror, short devices for a light and fast gate node, its ratio error only shifts
+* the lines during charge
+xlpfh lpfh nref vss rs_bias_ncell n=8 $ 57 uA in both ranges
+* the cells are steered to vdd after charge and never cut off, because a cut leg
+* kicks nref by 50 mV through the cells' gate charge
+xspfh pfh chd lpfh vss sg13_lv_nmos w=8u l=0.13u $ leg switch
+xdpfh vdd chdb lpfh vss sg13_lv_nmos w=8u l=0.13u $ steers the cells to vdd after charge
+xpfh pfh pfh vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ 57 uA
+xpnh nh pfh vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ 57 uA into the nmos side
+xnh nh nh vss vss sg13_lv_nmos w=5u l=0.5u ng=2 $ 57 uA
+xclpf pfh chd vdd vdd sg13_lv_pmos w=1u l=0.13u $ parks the mirror off
+xclnh nh chdb vss vss sg13_lv_nmos w=1u l=0.13u $ parks the mirror off
+
+* vbn charge helper, six nmos replicas fed from the helper mirror, so it does not wait for vbp
+* the helper cascodes take the vcn helper node for the same reason as on the pmos side
+xfha fha pfh vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3 $ six slow units
+xsfha hbn vss fha vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xsfhb
+xfhb fhb pfh vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9 $ six fast units, remainder
+xsfhb hbn fastb fhb vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ fast-range leg switch
+xhn1 vss hbn vdd hcn hbn rs_bias_nunit $ six units at the unit density
+xhn2 vss hbn vdd hcn hbn rs_bias_nunit $ as xhn1
+xhn3 vss hbn vdd hcn hbn rs_bias_nunit $ as xhn1
+xhn4 vss hbn vdd hcn hbn rs_bias_nunit $ as xhn1
+xhn5 vss hbn vdd hcn hbn rs_bias_nunit $ as xhn1
+xhn6 vss hbn vdd hcn hbn rs_bias_nunit $ as xhn1
+xtbnn vbn charge hbn vss sg13_lv_nmos w=24u l=0.13u ng=4 $ line switch, well below the diodes' 1/gm
+xtbnp vbn chgb hbn vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ line switch, cancels most of the nmos charge
+xclhn hbn chdb vss vss sg13_lv_nmos w=1u l=0.13u $ parks the helper off
 
 * vcp, switch and cascode at the fast unit density below a 0.17 V drop
 xra vdd cpr vss rppd w=1u l=46u $ 12 kohm at 14.3 uA sets the source vsd
 xcpw cpy vss cpr vdd sg13_lv_pmos w=2u l=0.13u $ quarter switch, matches the unit switch drop
 xdcp vcp vcp cpy vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ quarter cascode at a quarter of 57 uA
 xlcp vcp nref vss rs_bias_ncell n=2 $ 14.3 uA, both ranges
-* vcp charge helper, three times
-xhcs hcs chgb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ supply switch
-xhra hcs hcr vss rppd w=3u l=46u $ 3x conductance
-xhcpw hcy vss hcr vdd sg13_lv_pmos w=6u l=0.13u $ 3x switch
-xhdcp vcp vcp hcy vdd sg13_lv_pmos w=15u l=0.5u ng=2 $ 3x diode
-xlhcp lhcp nref vss rs_bias_hcell n=6 $ 3x current
-xshcp vcp charge lhcp vss sg13_lv_nmos w=4u l=0.13u $ leg switch
+* vcp charge helper, three copies of the chain
+xhraa vdd hcr vss rppd w=1u l=46u $ same resistor as xra
+xhrab vdd hcr vss rppd w=1u l=46u $ as xhraa
+xhrac vdd hcr vss rppd w=1u l=46u $ as xhraa
+xhcpwa hcy vss hcr vdd sg13_lv_pmos w=2u l=0.13u $ same switch as xcpw
+xhcpwb hcy vss hcr vdd sg13_lv_pmos w=2u l=0.13u $ as xhcpwa
+xhcpwc hcy vss hcr vdd sg13_lv_pmos w=2u l=0.13u $ as xhcpwa
+xhdcpa hcp hcp hcy vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ same diode as xdcp
+xhdcpb hcp hcp hcy vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ as xhdcpa
+xhdcpc hcp hcp hcy vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ as xhdcpa
+xshcp hcp chd lhcp vss sg13_lv_nmos w=4u l=0.13u $ leg switch
+xlhcp lhcp nh vss vss sg13_lv_nmos w=3.8u l=0.5u $ 43 uA from the helper mirror
+xtcpn vcp charge hcp vss sg13_lv_nmos w=2u l=0.13u $ line switch
+xtcpp vcp chgb hcp vdd sg13_lv_pmos w=4u l=0.13u $ line switch
 
 * pmos mirror for the nmos-side chains
 xlpf pf nref vss rs_bias_ncell n=2 $ 14.3 uA
@@ -96,15 +134,23 @@ xcnw cny vdd cnr vss sg13_lv_nmos w=1u l=0.13u $ quarter switch, matches the uni
 xrc1 cnr cnm vss rppd w=1u l=40u $ 10.5 kohm, 0.15 V in the slow range
 xrc2 cnm vss vss rppd w=1u l=19u $ 4.9 kohm more in the fast range
 xsrc cnm fastb vss vss sg13_lv_nmos w=4u l=0.13u $ slow-range short
-* vcn charge helper, three times
-xhpcs hpcs chgb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ supply switch
-xhpcn vcn pf hpcs vdd sg13_lv_pmos w=12u l=0.5u ng=2 $ about 43 uA, short to keep the pf load small
-xhdcn vcn vcn hcny vss sg13_lv_nmos w=7.5u l=0.5u ng=1 $ 3x diode
-xhcnw hcny vdd hcnr vss sg13_lv_nmos w=3u l=0.13u $ 3x switch
-xhrc1 hcnr hcnm vss rppd w=3u l=40u $ 3x conductance
-xhrc2 hcnm hcng vss rppd w=3u l=19u $ 3x conductance
-xhsrc hcnm fastb hcng vss sg13_lv_nmos w=12u l=0.13u $ slow-range short
-xhcng hcng charge vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ ground switch
+* vcn charge helper, three copies of the chain
+xhpcn hcn pfh vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 $ 43 uA from the helper mirror
+xhdcna hcn hcn hcny vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ same diode as xdcn
+xhdcnb hcn hcn hcny vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ as xhdcna
+xhdcnc hcn hcn hcny vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ as xhdcna
+xhcnwa hcny vdd hcnr vss sg13_lv_nmos w=1u l=0.13u $ same switch as xcnw
+xhcnwb hcny vdd hcnr vss sg13_lv_nmos w=1u l=0.13u $ as xhcnwa
+xhcnwc hcny vdd hcnr vss sg13_lv_nmos w=1u l=0.13u $ as xhcnwa
+xhrc1a hcnr hcnm vss rppd w=1u l=40u $ same resistor as xrc1
+xhrc1b hcnr hcnm vss rppd w=1u l=40u $ as xhrc1a
+xhrc1c hcnr hcnm vss rppd w=1u l=40u $ as xhrc1a
+xhrc2a hcnm vss vss rppd w=1u l=19u $ same resistor as xrc2
+xhrc2b hcnm vss vss rppd w=1u l=19u $ as xhrc2a
+xhrc2c hcnm vss vss rppd w=1u l=19u $ as xhrc2a
+xhsrc hcnm fastb vss vss sg13_lv_nmos w=12u l=0.13u $ slow-range short
+xtcnn vcn charge hcn vss sg13_lv_nmos w=2u l=0.13u $ line switch
+xtcnp vcn chgb hcn vdd sg13_lv_pmos w=4u l=0.13u $ line switch
 
 * vbc, 10 uA in the reference diode
 xpbc vbc pf vdd vdd sg13_lv_pmos w=5.6u l=1u ng=1 $ 10 uA

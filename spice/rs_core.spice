@@ -1,5 +1,3 @@
-* current path, array, three switch quads and one cascode gate line per output and side
-
 .include rs_array.spice
 .include rs_quad.spice
 
@@ -7,7 +5,7 @@
 * drains into that output. the amplifier holds the replica's switch node at the reference,
 * so a switch node sits at the same voltage whichever output its bit feeds and no charge
 * is carried from one output to the other at a toggle
-.subckt rs_core_pline vdd vss vbp vbn ref out g
+.subckt rs_core_pline vdd vss vbp vbn pd pdb ref out g
 xrs x vbp vdd vdd sg13_lv_pmos w=10u l=2u $ tenth of a unit at unit density
 xrw y vss x vdd sg13_lv_pmos w=0.8u l=0.13u $ unit switch density, on
 xrc out g y vdd sg13_lv_pmos w=2u l=0.5u $ unit cascode density, drains into the output like the array
@@ -21,9 +19,14 @@ xmb g db vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
 xmn m m vss vss sg13_lv_nmos w=4u l=0.5u $ folds side a to the output
 xmo g m vss vss sg13_lv_nmos w=4u l=0.5u $ matches xmn
 xdec g vdd cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+* power-down: both mirrors off and the line at vdd, because floating mirror nodes leak at 85 C
+xoffa da pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffb db pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffm m pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffg g pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rs_core_pline
 
-.subckt rs_core_nline vdd vss vbp vbn vtrim ref out g
+.subckt rs_core_nline vdd vss vbp vbn vtrim pd pdb ref out g
 xrs x vbn vss vss sg13_lv_nmos w=2.5u l=7u $ tenth of a unit at unit density
 xrt x vtrim vss vss sg13_lv_nmos w=0.3u l=7u $ trim leg density
 xrw y vdd x vss sg13_lv_nmos w=0.4u l=0.13u $ unit switch density, on
@@ -38,9 +41,14 @@ xmb g db vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
 xmp m m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ folds side a to the output
 xmo g m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xmp
 xdec g vss cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+* power-down: both mirrors off and the line at vss
+xoffa da pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffb db pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffm m pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffg g pd vss vss sg13_lv_nmos w=1u l=0.13u
 .ends rs_core_nline
 
-.subckt rs_core vdd vss vbp vcp vbn vcn vtrim gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn
+.subckt rs_core vdd vss vbp vcp vbn vcn vtrim pd gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn
 xarray vdd vss vbp vbn vtrim xp4 xp2 xp1 xn4 xn2 xn1 rs_array
 xq4 vdd vss gcpp gcpn gcnp gcnn xp4 xn4 gpp4 gpn4 gnp4 gnn4 outp outn rs_quad units=4
 xq2 vdd vss gcpp gcpn gcnp gcnn xp2 xn2 gpp2 gpn2 gnp2 gnn2 outp outn rs_quad units=2
@@ -54,16 +62,18 @@ xrns refn vbn vss vss sg13_lv_nmos w=5u l=7u $ unit density
 xrnt refn vtrim vss vss sg13_lv_nmos w=0.6u l=7u $ trim leg density
 xrnw rny vdd refn vss sg13_lv_nmos w=0.8u l=0.13u $ unit switch density, on
 xrnc mid vcn rny vss sg13_lv_nmos w=2u l=0.5u $ unit cascode density
-* both replicas drain into one node that two weak diodes hold near half the supply, as the
-* outputs sit in the window, so the references see the array's drain bias and not a rail
-xmdn mid mid vss vss sg13_lv_nmos w=0.5u l=4u $ weak, takes up the replica mismatch
-xmdp mid mid vdd vdd sg13_lv_pmos w=1u l=4u $ weak, about twice xmdn's w for the pmos mobility
+* both replicas drain into one node held near the window, so the references see the
+* array's drain bias and not a rail. a diode pair across the supply would draw current
+* in power-down, so the node is fed from vbp and sinks into one diode
+xmds mid vbp vdd vdd sg13_lv_pmos w=10u l=2u $ tenth of a unit, off in power-down
+xmdn mid mid vss vss sg13_lv_nmos w=1u l=2u $ diode, also takes up the replica mismatch
 
 * cascode gate lines
-xlpp vdd vss vbp vbn refp outp gcpp rs_core_pline
-xlpn vdd vss vbp vbn refp outn gcpn rs_core_pline
-xlnp vdd vss vbp vbn vtrim refn outp gcnp rs_core_nline
-xlnn vdd vss vbp vbn vtrim refn outn gcnn rs_core_nline
+xpdb pdb pd vdd vss sg13g2_inv_1
+xlpp vdd vss vbp vbn pd pdb refp outp gcpp rs_core_pline
+xlpn vdd vss vbp vbn pd pdb refp outn gcpn rs_core_pline
+xlnp vdd vss vbp vbn vtrim pd pdb refn outp gcnp rs_core_nline
+xlnn vdd vss vbp vbn vtrim pd pdb refn outn gcnn rs_core_nline
 
 * wire loads
 xwop outp vss cparasitic c=40f $ output bus across three quads and the reset switches

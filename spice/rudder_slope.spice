@@ -13,7 +13,7 @@ xdrv vdd vss clk en d2 d1 d0 neutral_req reset_dm_req ready_req tick en_sync res
 
 xbias vdd vss iref pd_int charge fast_q vbp vcp vbn vcn vbc rs_bias
 
-xcore vdd vss vbp vcp vbn vcn vtrim
+xcore vdd vss vbp vcp vbn vcn vtrim pd_int
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn rs_core
 
 xcm vdd vss vcm vbc vbn outp outn reset_cm reset_dm pd_int vtrim rs_cmloop

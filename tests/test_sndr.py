@@ -70,3 +70,10 @@ def test_bad_records_fail():
     with pytest.raises(ValueError):
         sndr_db(np.sin(2 * np.pi * 5 * np.arange(RECORD) / RECORD), 5)
     assert FS == pytest.approx(17.825, abs=1e-3)
+
+
+def test_product_encoder_lands_in_the_ideal_window():
+    # 6.02N + 15.05r - 11.1 dB within 1 dB, with ideal slopes
+    best, _ = peak_sndr()
+    assert 51.1 <= best <= 53.1
+    assert peak_sndr(a=1.0)[0] > 55

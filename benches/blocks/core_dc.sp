@@ -20,7 +20,7 @@ xm2 irefm sd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 vmref irefm iref 0
 
 xbias vdd 0 iref pd charge fast vbp vcp vbn vcn vbc rs_bias
-xcore vdd 0 vbp vcp vbn vcn vbn gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
+xcore vdd 0 vbp vcp vbn vcn vbn 0 gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
 
 * static full-swing gate drive, 10 ohm to the selected rail
 .subckt gate g on off

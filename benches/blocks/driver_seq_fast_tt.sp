@@ -7,7 +7,7 @@ rs_driver and rs_sequencer wake-up, tt, fast range, 2 GHz clock
 .include ../../spice/rs_driver.spice
 .include ../../spice/rs_sequencer.spice
 .temp 27
-.options method=gear reltol=1e-4
+.options method=gear
 .param vsup=1.2 per=500p fast=1
 
 vdd vdd 0 {vsup}
@@ -61,7 +61,7 @@ let fast = 1
 let charge_ticks = 20
 let settle_ticks = 50
 let tstop = (4*(2 + charge_ticks + settle_ticks) + 12)*per
-tran 2p $&tstop 0 20p
+tran 5p $&tstop 0 50p
 let vmid = vsup/2
 let fails = 0
 let t_en = -1

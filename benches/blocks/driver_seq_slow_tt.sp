@@ -7,7 +7,7 @@ rs_driver and rs_sequencer wake-up, tt, slow range, 500 MHz clock
 .include ../../spice/rs_driver.spice
 .include ../../spice/rs_sequencer.spice
 .temp 27
-.options method=gear reltol=1e-4
+.options method=gear
 .param vsup=1.2 per=2n fast=0
 
 vdd vdd 0 {vsup}
