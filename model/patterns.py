@@ -30,8 +30,9 @@ CMRAND_CLOCKS = 200
 CMRAND_SEED = 1
 CMRAND_PEAK = 0.9
 INL_ORDER = (7, 0, 6, 1, 5, 2, 4, 3)
-# 0.40 and 0.80 V about the 0.6 V start, in whole units so the crossings are compared exactly
-INL_LIMIT_UNITS = round(0.2 / UNIT_V)
+# 0.35 and 0.85 V about the 0.6 V start, in whole units so the crossings are compared exactly;
+# the margin past the tabled 0.40 to 0.80 V keeps the window covered at a 15% low slope
+INL_LIMIT_UNITS = round(0.25 / UNIT_V)
 POWER_ALTERNATION = 64
 CMLOOP_CLOCKS = {"fast": 640, "slow": 160}
 CMLOOP_TONES_HZ = (5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6)
@@ -174,6 +175,8 @@ def inl_codes():
         total += slope_units(code)
         segments.append({"code": code, "first": first, "last": len(codes) - 1})
 
+    # margin, so the last segment's last sample lies inside the run
+    codes += [MARGIN_CODES[index % 2] for index in range(MARGIN)]
     return codes, {"lead_in": lead_in, "segments": segments,
                    "window_v": [0.45, 0.75], "start_v": 0.6}
 

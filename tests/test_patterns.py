@@ -133,6 +133,11 @@ def test_cmrand_refuses_integral_beyond_full_scale(monkeypatch):
         build("cmrand", "fast", COUNTS)
 
 
+# turning levels of the inl sweeps about the 0.6 V start
+LOW = 0.6 - patterns.INL_LIMIT_UNITS * UNIT_V
+HIGH = 0.6 + patterns.INL_LIMIT_UNITS * UNIT_V
+
+
 @pytest.mark.parametrize("range_name", ["fast", "slow"])
 def test_inl_segments(range_name):
     pattern = build("inl", range_name, COUNTS)
@@ -142,7 +147,7 @@ def test_inl_segments(range_name):
 
     lead = pattern["lead_in"]
     assert lead["first"] == first and lead["code"] == 0
-    assert outp[lead["last"]] <= 0.4 + 1e-12 < outp[lead["last"] - 1]
+    assert outp[lead["last"]] <= LOW + 1e-12 < outp[lead["last"] - 1]
 
     segments = pattern["segments"]
     assert [segment["code"] for segment in segments] == [7, 0, 6, 1, 5, 2, 4, 3]
@@ -153,11 +158,11 @@ def test_inl_segments(range_name):
         assert np.all(held == segment["code"])
         path = outp[segment["first"] - 1:segment["last"] + 1]
         if segment["code"] >= 4:
-            assert path[0] <= 0.4 + 1e-12 and path[-2] >= 0.8 - 1e-12 > path[-3]
+            assert path[0] <= LOW + 1e-12 and path[-2] >= HIGH - 1e-12 > path[-3]
         else:
-            assert path[0] >= 0.8 - 1e-12 and path[-2] <= 0.4 + 1e-12 < path[-3]
+            assert path[0] >= HIGH - 1e-12 and path[-2] <= LOW + 1e-12 < path[-3]
         previous = segment["last"]
-    assert pattern["n_clocks"] == previous + 1
+    assert pattern["n_clocks"] == previous + 1 + patterns.MARGIN
 
 
 def test_power_and_cmloop_codes():

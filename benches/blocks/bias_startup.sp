@@ -4,7 +4,7 @@ bias_startup: power-down release with 40 ns of charge, then settling of every li
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vsup=1.2 range=1
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_bias.spice
 .include ../../spice/rs_core.spice
 * rshunt keeps the floating nodes of power-down solvable at ss_cold, where the

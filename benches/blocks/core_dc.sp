@@ -4,6 +4,7 @@ core_dc: static codes, outputs swept 0.40 to 0.80 V
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vsup=1.2 range=1 stuck=0
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_bias.spice
 .include ../../spice/rs_core.spice
 .options method=gear reltol=1e-4

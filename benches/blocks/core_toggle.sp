@@ -5,6 +5,7 @@ core_toggle: code 3 and 4 alternate with 30 ps full-swing gate edges and 6 ns ho
 .temp 27
 .param vsup=1.2 range=1
 .csparam vsup={vsup}
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_bias.spice
 .include ../../spice/rs_core.spice
 .options method=gear reltol=1e-4

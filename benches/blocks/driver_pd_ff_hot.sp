@@ -3,7 +3,7 @@ rs_driver supply current with en low and the clock running, ff_hot
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs
 .lib cornerRES.lib res_bcs
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_driver.spice
 .temp 85
 .options method=gear reltol=1e-4

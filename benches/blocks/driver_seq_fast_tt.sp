@@ -3,7 +3,7 @@ rs_driver and rs_sequencer wake-up, tt, fast range, 2 GHz clock
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_driver.spice
 .include ../../spice/rs_sequencer.spice
 .temp 27
@@ -32,7 +32,7 @@ xdrv vdd vss clk en d2 d1 d0 neutral_req reset_dm_req ready_req tick en_sync res
 xseq vdd vss tick en_sync rst_n fast pd_int charge reset_cm reset_dm_req neutral_req ready_req fast_q
 + rs_sequencer
 
-* switch gates as lumped capacitors (8 fF/um of p switch width, 10 fF/um of n), plus wire
+* switch gates as lumped capacitors, about 2.5 fF per um of switch width
 cpp4 gpp4 vss 80f
 cpn4 gpn4 vss 80f
 cnp4 gnp4 vss 40f

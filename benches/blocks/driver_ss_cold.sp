@@ -3,7 +3,7 @@ rs_driver timing, levels and supply current, ss_cold, 2 GHz and 500 MHz clock, e
 .lib cornerMOSlv.lib mos_ss
 .lib cornerCAP.lib cap_wcs
 .lib cornerRES.lib res_wcs
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_driver.spice
 .temp -20
 .options method=gear reltol=1e-4

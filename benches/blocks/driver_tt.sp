@@ -3,7 +3,7 @@ rs_driver timing, levels and supply current, tt, 2 GHz and 500 MHz clock, every 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_driver.spice
 .temp 27
 .options method=gear reltol=1e-4

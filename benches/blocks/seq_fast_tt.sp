@@ -3,7 +3,7 @@ rs_driver and rs_sequencer wake-up, tt, fast range, 2 GHz clock
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 .include ../../spice/rs_driver.spice
 .include ../../spice/rs_sequencer.spice
 .temp 27
