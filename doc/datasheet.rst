@@ -111,7 +111,7 @@ neutral drop on one clock edge, together with the first honoured code.
      - 60 / 15 ticks (120 ns)
      - bias and gate lines charge, outputs held at mid-supply, quads neutral
    * - SETTLE
-     - 50 / 13 ticks (100 / 104 ns)
+     - 125 / 60 ticks (250 / 480 ns)
      - common-mode loop settles onto vcm, outputs equalized, quads neutral
    * - RUN
      - until en falls
@@ -133,4 +133,40 @@ Usage rules
 Figures
 -------
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
+``signoff run signoff/rudder_slope.toml`` at commit b77a60f; the table is signoff's own
+``spec/table.md`` of that run. Where lists the corner, range and mismatch sample of the worst value.
+Rows that are missed or not measured stand in ``signoff/pending`` with their reasons; the model,
+agreement, logic and flow rows are not built yet. The whole-circuit benches (burst, power, pd) did
+not give figures in that run and now stand in ``benches/whole.toml``.
+
+::
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | Slope INL across the output window, with mismatch, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
+   | Slope INL across the output window, every corner, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
+   | Up/down slope mismatch, both ranges | at most 2 |  | % |  |  |  | not measured |
+   | Output common-mode excursion over a 200-clock random pattern | at most 20 | 357.25 | mV | ss_cold fast=0 | 13.243 | 357.25 | missed on the schematic |
+   | Wake-up from power-down to 1% slope and settled common mode (start-up from zero) | at most 200 |  | ns |  |  |  | not measured |
+   | Power-down current at 85 C, clock running | at most 1 |  | uA |  |  |  | not measured |
+   | Supply current, fast range, full activity | at most 4.5 |  | mA |  |  |  | not measured |
+   | Whole circuit, fast range, 200-clock noise-shaped burst: error against the ideal integral of its code | at most 1 |  | % |  |  |  | not measured |
+   | Whole circuit, 200-clock noise-shaped burst after wake-up: error against the ideal integral of its code, both ranges | at most 2 |  | % |  |  |  | not measured |
+   | Common-mode loop phase margin, both ranges | at least 45 | -30.088 | deg | ff_hot fast=0 | -30.088 | 47.356 | missed on the schematic |
+   | Model SNDR, 8x oversampling, fast range | at least 42 |  | dB |  |  |  | not measured |
+   | Model SNDR, 8x oversampling, fast range, untrimmed, with mismatch | at least 42 |  | dB |  |  |  | not measured |
+   | Model SNDR, 8x oversampling, slow range | at least 47 |  | dB |  |  |  | not measured (stretch) |
+   | Model SNDR with ideal slopes, within 1 dB of 6.02N + 15.05r - 11.1 dB | at least 51.1, at most 53.1 |  | dB |  |  |  | not measured |
+   | Model against transistors on a 200-clock waveform, fast range | at most 2 |  | % |  |  |  | not measured |
+   | Sequencer self-checking bench against its reference model: failures | at most 0 |  |  |  |  |  | not measured |
+   | Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+   | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+   | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+   | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+.. figure:: inl_tt_fast.png
+
+   Outputs of the linearity bench at tt in the fast range (schematic, the sign-off run named
+   above): precharge during CHARGE, common-mode settling during SETTLE, then each code held
+   while the outputs cross the window. Written by ``python3 -m model.plot``.

@@ -23,6 +23,33 @@ Toggle leak with the cascode above the switches (second attempt)
    ideal unit sources the same circuit gives 0.38 fF per unit. The third attempt is recorded
    below.
 
+Toggle leak with one regulated gate line per output (third attempt, kept)
+   Every cascode into one output now shares a gate line, set by a tenth-unit replica whose own
+   cascode drains into that output and whose switch node an amplifier holds at a reference. A
+   switch node then sits at the same voltage whichever output its bit feeds. The part of the
+   toggle charge that flips with output polarity fell to 0.34 fF per unit at tt fast and at most
+   0.85 fF per unit at any corner (``core_toggle.sp``). Two variants failed on the way: one
+   amplifier per bit had to re-settle its shared gate at every toggle (5.7 fF per unit), and
+   reference replicas that drained into a rail picked up their own drain feedback, which moved
+   the up/down match to -3.5% at ff_hot.
+
+Replica drain held by a diode pair
+   The node into which the switch-node references drain was first held by an NMOS and a PMOS
+   diode in series across the supply, which drew 1.6 uA in power-down. It is now fed from vbp
+   into one NMOS diode, which is off in power-down.
+
+Floating line amplifiers in power-down
+   With their tails off, the mirror nodes of the four line amplifiers drifted to threshold and
+   leaked about 0.5 uA at ff_hot. rs_core now takes pd and clamps the mirrors and lines.
+
+Charge helpers that loaded the lines
+   The 3x charge helpers of the bias sat on the gate lines after CHARGE, tripled their
+   capacitance and left a step when they were cut. They are now unit replicas on their own nodes,
+   tied to the lines through large switches during CHARGE only, and vbn has its own helper
+   mirror so that it no longer waits for vbp. vcp, vcn and vbc now settle within 100 ns, but vbp
+   and vbn still take 107 to 479 ns (``bias_startup.sp``), because the array's turn-on kicks the
+   lines after the cascode gate lines come up.
+
 Slow start-up with on-level decoupling
    The first cut decoupled the switch on-levels with 48 pF and 36 pF, which had to slew 0.7 V at
    every wake, and its charge helpers tripled the gate-line capacitance. No line was within 1%
@@ -64,6 +91,19 @@ Neutral one clock late in the fast range
    The sequencer's requests arrive about 400 ps after the tick edge, too late for the N lines'
    select and master stage before the next 2 GHz edge. The requests are pipelined by one common
    flip-flop each.
+
+Common-mode reset through the vcm pin
+   With the outputs and the sense node reset to the vcm pin, the loads pulled the pin 0.13 V off
+   through a 20 kohm source, and a follower buffer fed from vbc was too weak to take the array's
+   P/N imbalance while the lines charged. The loads are now precharged by a switched mid-supply
+   divider (300 ohm) and the sense node is reset to the outputs themselves, so vcm is a gate load
+   only and the loop corrects the common mode during SETTLE.
+
+Common-mode excursion after CHARGE
+   With the original 40 ns CHARGE and 100 ns SETTLE the bias lines were still moving at ready, the
+   P/N imbalance exceeded the 11% trim range, and the outputs left the window for 200 ns
+   (``inl.sp``, tt fast). CHARGE is now 120 ns and SETTLE 250 ns (fast) or 480 ns (slow), which
+   settles the common mode but misses the wake-up limit; see ``signoff/pending``.
 
 Measurements
 ------------

@@ -38,9 +38,12 @@ were also found by reading, and the table says for each what the circuit now doe
        feeds, so every toggle moves C_x (OUTP - OUTN) between the sides. That leak depends on
        the code and costs about 4.5% of full scale over 200 clocks.
      - fatal
-     - The on-switch works in saturation with its gate at a replica on-level from rs_bias, so
-       the switch node does not follow the output.
-     - function_typical and function (burst), the rs_core toggle testbench
+     - The switches work in triode with full-swing gates, under one cascode per output per bit.
+       Every cascode into one output shares a gate line that a replica loop sets so that the
+       switch node sits at one reference level whichever output it feeds. The first cut, with
+       saturated switches on replica on-levels, still leaked 5.4 fF per unit toggled, because a
+       short switch has little intrinsic gain (see the design notes).
+     - function_typical and function (burst), ``core_toggle.sp``
    * - 4
      - No standard encoder lands within 1 dB of 52.1 dB under the fixed SNDR test. The
        first-order code gives 48.3 to 48.9 dB and the second-order code 55 to 59.5 dB.
