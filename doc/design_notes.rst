@@ -105,6 +105,38 @@ Common-mode excursion after CHARGE
    (``inl.sp``, tt fast). CHARGE is now 120 ns and SETTLE 250 ns (fast) or 480 ns (slow), which
    settles the common mode but misses the wake-up limit; see ``signoff/pending``.
 
+Kit flip-flops too slow at ss_cold
+   The second driver retimes every gate line with a kit flip-flop (``sg13g2_dfrbpq``), which
+   works at tt and ff_hot in both ranges and at ss_cold in the slow range. At ss_cold the
+   flip-flop alone takes 300 to 330 ps from clock to output, so at 2 GHz the gates never settle
+   within a period (``driver_ss_cold.sp``). A faster retime stage is still to be designed; a
+   custom flip-flop tried on the way did not switch at ss_cold either.
+
+Clock gate from a two-input NAND
+   A ``sg13g2_nand2_2`` and ``sg13g2_inv_8`` clock gate delayed the gated clock by 156 ps,
+   because the NAND's series NMOS could not drive the inverter's input. Sized transistors bring
+   it to 72 ps at tt.
+
+Testbenches
+-----------
+
+Two circuit copies in one deck
+   The power-down deck held two copies of the whole circuit, one per clock case. ngspice's Icarus
+   co-simulation loads its model once per process, and the second instance reported 0 inputs and
+   0 outputs. The deck must hold one copy per run.
+
+Whole circuit at 2 GHz
+   The whole circuit costs several seconds of CPU per simulated nanosecond at 2 GHz (matrix load
+   dominates, about 10 ms per iteration for the PSP devices of the driver and the core), so the
+   burst and power decks did not finish within 30 minutes. They stand in their own configuration
+   until a cheaper testbench exists, and the slope, common-mode and loop rows use testbenches of
+   the current path with the sequencer's timing and kit-inverter gate drive.
+
+.if on a parameter set later
+   Range selection by ``.if (fast == 1)`` took the slow branch for ``fast=1.0`` written after it,
+   so the pattern files now carry both ranges and select with behavioural sources on
+   ``{fast} > 0.5``.
+
 Measurements
 ------------
 
