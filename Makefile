@@ -1,35 +1,45 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rudder_slope.toml
+BLOCKS := benches/blocks/blocks.toml
 PATTERNS := build/patterns/.stamp
+DEPS := build/.deps
 
-.PHONY: all main whole build patterns check signoff clean
+# matplotlib and pip must not depend on a writable HOME
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+PIP := $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check
+
+.PHONY: all main build deps patterns check signoff matching clean
 
 all: main
 
 include mk/rtl.mk
 
-build: build/rs_sequencer.vvp $(PATTERNS)
+deps: $(DEPS)
+
+$(DEPS):
+	mkdir -p build
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PIP) numpy pytest matplotlib
+	command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@for tool in ngspice $(SIGNOFF); do \
+	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	touch $@
+
+build: $(DEPS) build/rs_sequencer.vvp $(PATTERNS)
 
 patterns: $(PATTERNS)
 
-$(PATTERNS): model/*.py rtl/rs_sequencer.sv
+$(PATTERNS): $(DEPS) model/*.py rtl/rs_sequencer.sv
 	$(PYTHON) -m model.patterns build/patterns
 	touch $@
 
-# whole DAC at tt, fast range: wake and burst, figures and a plot of the outputs; the
-# whole-circuit benches take over 30 minutes of CPU each, so they stay out of the sign-off
-# configuration and run from their own
-WHOLE := benches/whole.toml
-
+# whole DAC at tt in the fast range: wake and burst, its figures and a plot of the outputs
 main: build
-	$(SIGNOFF) sim $(WHOLE) burst --corner tt --at fast=1 --out build/whole_burst
-	$(PYTHON) -m model.plot build/whole_burst/spec/burst build/burst_tt.png
+	$(SIGNOFF) sim $(CONFIG) burst --corner tt --at fast=1 --samples 0 --out build/main
+	$(PYTHON) -m model.plot build/main/spec/burst build/burst_tt.png
 
-whole: build
-	$(SIGNOFF) run $(WHOLE) --out build/whole
-
-check: build/rs_sequencer.vvp
+check: $(DEPS) build/rs_sequencer.vvp
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
 
@@ -38,3 +48,10 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# unit matching over 20 mismatch samples at tt, both ranges, with the SNDR of the weights
+matching: build
+	for fast in 1 0; do \
+	    $(SIGNOFF) sim $(BLOCKS) matching --corner tt --at fast=$$fast --samples 20 --out build/matching_$$fast && \
+	    $(PYTHON) -m model.matching build/matching_$$fast/spec/matching || exit 1; \
+	done

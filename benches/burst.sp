@@ -9,9 +9,9 @@ Rudder-Slope burst: wake from a supply ramp, alternation, 200-clock noise-shaped
 vsup vdd 0 pwl(0 0 20n {vdd})
 vclk clksrc 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 vvcm vcmsrc 0 0.6
-xsys vdd clksrc code2 code1 code0 ensrc vcmsrc ready outp outn bench_system
+xsys vdd clksrc code2 code1 code0 validsrc ensrc vcmsrc ready outp outn bench_system
 
-.tran 5p {t_stop} 0 {tclk/20}
+.tran 5p {t_stop} 0 {tclk/10}
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ xmo iref ndiode vsrc vsrc sg13_lv_pmos w=10u l=2u ng=2
 xc out 0 cap_cmim w=51.64u l=51.64u
 .ends bench_load
 
-.subckt bench_system vdd clksrc code2 code1 code0 ensrc vcmsrc ready outp outn
+.subckt bench_system vdd clksrc code2 code1 code0 validsrc ensrc vcmsrc ready outp outn
 * ammeters on the supply and reference pins
 vidd vdd vddpin 0
 viref irefm irefpin 0
@@ -22,12 +22,13 @@ rclk clksrc clk 200
 rd2 code2 d2 200
 rd1 code1 d1 200
 rd0 code0 d0 200
+rvalid validsrc valid 200
 ren ensrc en 200
 vfast fastsrc 0 {fast*vdd}
 rfast fastsrc fastpin 200
 rrst vddpin rst_n 200
 
-xdut vddpin 0 irefpin vcm clk d2 d1 d0 fastpin en rst_n ready outp outn rudder_slope
+xdut vddpin 0 irefpin vcm clk d2 d1 d0 valid fastpin en rst_n ready outp outn rudder_slope
 xloadp outp bench_load
 xloadn outn bench_load
 .ends bench_system
@@ -63,9 +64,9 @@ xgnp1 gnp1 gnp1src vddpin 0 sg13g2_inv_1
 xgnn1 gnn1 gnn1src vddpin 0 sg13g2_inv_1
 
 xbias vddpin 0 irefpin pd_int charge fast_q vbp vcp vbn vcn vbc rs_bias
-xcore vddpin 0 vbp vcp vbn vcn vtrim pd_int
+xcore vddpin 0 vbp vcp vbn vcn vtrim pd_int charge fast_q
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn rs_core
-xcm vddpin 0 vcm vbc vbn outp outn reset_cm reset_dm pd_int vtrim rs_cmloop
+xcm vddpin 0 vcm vbc vbn outp outn reset_cm reset_dm pd_int fast_q vtrim rs_cmloop
 xwtrim vtrim 0 cparasitic c=30f
 xloadp outp bench_load
 xloadn outn bench_load

@@ -1,36 +1,43 @@
-Rudder-Slope power-down current: en low with the clock running, and en falling after the clock stopped
+Rudder-Slope power-down current: en low with the clock running, then a wake cut short by a stopped clock and en falling
 .include ../spice/rudder_slope.spice
 .include harness.spice
 
 .param fast=1
 .param tclk={fast > 0.5 ? 0.5n : 2n}
-.param t_en=40n t_off=100n t_stop=200n
+.include $ROOT/build/patterns/pd.spice
+.csparam t_first={t_first}
+.csparam t_first_start={t_first-50n}
+.csparam t_clock_stop={t_clock_stop}
+.csparam t_stop={t_stop}
+.csparam t_last_start={t_stop-50n}
 
 vsup vdd 0 pwl(0 0 20n {vdd})
+vclk clkraw 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
+bclk clksrc 0 v=v(clkraw)*v(clkgate)/{vdd}
 vvcm vcmsrc 0 0.6
-vcode code0 0 0
-
-* first copy: en low throughout, clock running
-ven1 ensrc1 0 0
-vclk1 clksrc1 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
-xsys1 vdd clksrc1 code0 code0 code0 ensrc1 vcmsrc ready1 outp1 outn1 bench_system
-
-* second copy: awake from t_en, clock held low 5 ns before en falls
-ven2 ensrc2 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd} {t_off} {vdd} {t_off+30p} 0)
-vgate clkgate 0 pwl(0 1 {t_off-5n} 1 {t_off-5n+30p} 0)
-bclk2 clksrc2 0 v=v(clksrc1)*v(clkgate)
-xsys2 vdd clksrc2 code0 code0 code0 ensrc2 vcmsrc ready2 outp2 outn2 bench_system
+xsys vdd clksrc code2 code1 code0 validsrc ensrc vcmsrc ready outp outn bench_system
 
 .tran 10p {t_stop} 0 {tclk/5}
 
-* the second copy must have left OFF before its clock stopped
-.meas tran pd_int_awake find v(xsys2.xdut.pd_int) at={t_off-6n}
-.meas tran idd1_ua avg par('1e6*(i(v.xsys1.vidd)+i(v.xsys1.viref))') from={t_stop-50n} to={t_stop}
-.meas tran idd2_ua avg par('1e6*(i(v.xsys2.vidd)+i(v.xsys2.viref))') from={t_stop-50n} to={t_stop}
-.meas tran idd_ua param='max(idd1_ua,idd2_ua)'
-
+* each phase over its last 50 ns; the second counts only if the wake had begun when the clock stopped
 .control
-save i(v.xsys1.vidd) i(v.xsys1.viref) i(v.xsys2.vidd) i(v.xsys2.viref) v(xsys2.xdut.pd_int)
+save i(v.xsys.vidd) i(v.xsys.viref) v(xsys.xdut.pd_int)
 run
+meas tran pd_at_stop find v(xsys.xdut.pd_int) at=$&t_clock_stop
+meas tran first_vdd avg i(v.xsys.vidd) from=$&t_first_start to=$&t_first
+meas tran first_iref avg i(v.xsys.viref) from=$&t_first_start to=$&t_first
+meas tran last_vdd avg i(v.xsys.vidd) from=$&t_last_start to=$&t_stop
+meas tran last_iref avg i(v.xsys.viref) from=$&t_last_start to=$&t_stop
+if pd_at_stop < 0.3
+  let idd_running_ua = 1e6 * (first_vdd + first_iref)
+  let idd_stopped_ua = 1e6 * (last_vdd + last_iref)
+  let idd_ua = idd_running_ua
+  if idd_stopped_ua > idd_running_ua
+    let idd_ua = idd_stopped_ua
+  end
+  print idd_running_ua idd_stopped_ua idd_ua
+else
+  echo "pd: the wake had not left power-down when the clock stopped"
+end
 .endc
 .end

@@ -69,6 +69,44 @@ Replica drain away from the array's
    match at +3.6% at tt fast. A longer replica cascode and a larger source drop brought it to
    +0.4%.
 
+Cascode lines slewing on the amplifier tail
+   With the four line amplifiers charging their 2 pF lines from a 10 uA tail that itself waits for
+   vbn, the lines were still moving 280 ns after pd fell and the outputs fell to 0.08 V
+   (``wake.sp``, tt slow). Three quarters of each P line's decoupling and half of each N line's
+   now hang on a node that pd moves at wake, so each line lands within about 50 mV of its level
+   at once, and an NMOS preset ties each line to vcp or vcn during CHARGE.
+
+Line presets dragging vcp and vcn
+   Tying four 2.7 pF lines to vcp and vcn held vcp 150 mV high for 40 ns, which starved the
+   PMOS copy that feeds the NMOS replica, so vbn lagged (``wake.sp``, tt slow). With the
+   capacitive lift the presets trim only tens of millivolts, and the vcp and vcn helpers are 6
+   and 12 chain copies.
+
+Helper mirror ratio error
+   Two short-device mirror stages put the helpers 8% off, so vbp sat 4.7 to 6.6 mV and vcp
+   10 mV low at the end of CHARGE (bias alone, DC). The vbp and vcp helpers now take mirror cells
+   on their own gate node, which shares nref only during CHARGE, and the vbn helper comes from a
+   single PMOS mirror. Every helper is now within 1% of current.
+
+Helper gate node loading nref
+   The first helper cells tripled nref's capacitance, and its tail of about 12 ns kept every
+   helper moving until 70 ns. With 36 cells, and a 1 pF capacitor on a delayed charge edge that
+   lifts the helper node and nref together, nref settles in about 15 ns.
+
+vbn slew limited by the unit density
+   An NMOS unit is 2 pF (slow) to 4.5 pF (fast) of gate, so density-matched helpers slewed vbn at
+   7 to 13 mV/ns and it arrived at 75 ns in the fast range. The fast-range helper now feeds
+   684 uA into 12 units, and a 4 pF capacitor lifts vbn by about 0.2 V at wake.
+
+One-unit replicas too slow in the fast range
+   The single-unit replicas recovered from the array's turn-on kick with 33 ns (P) and 46 ns (N)
+   at tt fast, the N replica near the triode edge. Replicas of four units in both ranges give 7
+   and 13 ns (fast) and 10 and 20 ns (slow).
+
+Helper leakage in power-down
+   The helper cells and the fast-range leg added about 150 nA at ff_hot. Stacked leg switches
+   bring the net change to +46 nA.
+
 Switch driver
 -------------
 
@@ -116,6 +154,52 @@ Clock gate from a two-input NAND
    A ``sg13g2_nand2_2`` and ``sg13g2_inv_8`` clock gate delayed the gated clock by 156 ps,
    because the NAND's series NMOS could not drive the inverter's input. Sized transistors bring
    it to 72 ps at tt.
+
+Common-mode loop
+----------------
+
+Amplifier in triode at ff_hot
+   At ff_hot in the slow range the trim line must sit at 0.256 V, where the one-stage amplifier's
+   input pair and tail were in triode (DC gain 17 to 19), so the common mode stayed 97 mV below
+   vcm. A second stage (PMOS common source on an NMOS sink) now drives the trim line from 0.15 V
+   to vdd - 0.15 V with about 49 dB of amplifier gain.
+
+Gate leakage on the sense node
+   The sense node has no DC path in RUN, and the thin-oxide input gate leaks 2.7 pA at tt and up
+   to 21 pA at ff_hot (``cmloop.sp``), which would walk the common mode by millivolts per
+   microsecond. The reference input is now held on a capacitive copy of the sense node, tied to
+   vcm until reset_dm falls, so both gates drift together.
+
+Divider error from the precharge offset
+   The sense node was released at the precharge level, so the divider's attenuation of 0.93
+   times a 60 mV precharge offset left about 4.5 mV. The sense node now stays tied to outp until
+   reset_dm falls, and the loop settles the shorted outputs with a divider ratio of one.
+
+Miller compensation without a proportional band
+   A 5 kohm series resistor gave a proportional gain of about 0.8 and put the zero above
+   crossover, and the phase margin was -1 degree at tt fast. The resistor is now about 15 kohm
+   (27 kohm slow) with 5 pF, which puts the zero near 2 MHz.
+
+Second-stage pole too low
+   A 10 um driver in strong inversion put the pole of the trim line near 65 MHz, and ff_hot fast
+   had 49 degrees. A 30 um, 0.25 um driver at 140 uA (1.46 mS) and longer input devices give 53.5
+   degrees there.
+
+Operating point lost with an inductor hold
+   A 1 kH inductor between the outputs stalled the operating point at ss_cold fast (outp 0.15 V,
+   outn 0.99 V). A 100 ohm resistor carries the code's net current just as well and leaves the
+   common mode to the loop.
+
+Preset current into vbn
+   With the second stage running during reset, its ratio error flowed through the switch that
+   presets vtrim to vbn and moved vbn by 3.6 to 36 mV. The second stage is now cut at both
+   sources during reset_cm.
+
+Kick from switching the driver's gate
+   Switching the second stage at its gate kicked the first-stage output node by 0.23 V at the
+   release, because that node holds only about 0.1 pF at nanosecond scale, and the common mode
+   overshot by 30 mV at ss_cold fast. The driver is now switched at its source, and the node is
+   held at the mirror level through a transmission gate.
 
 Testbenches
 -----------

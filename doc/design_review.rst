@@ -7,6 +7,13 @@ simulated in the review. Every finding below changed the plan, and no requiremen
 A second reading of the fixed plan against the specification added findings 13 to 18; those
 were also found by reading, and the table says for each what the circuit now does.
 
+Findings 19 to 28 come from runs of the first landing's schematic (the sign-off configuration and
+the block testbenches of that time), and findings 29 to 42 from a review of the changed
+architecture (the regulated cascode lines as built, the lean driver, the wake sequence and the
+two-stage common-mode amplifier) by a reviewer who was given only the specification and a short
+description of the changed design. That reviewer worked cases by hand and with small ngspice
+decks of unit devices, the output stacks, the trim leg and the kit latch.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -153,3 +160,4 @@ were also found by reading, and the table says for each what the circuit now doe
      - fast is latched only in OFF, on the tick after the release. A change while awake waits
        for the next wake, and the clock must run at the matching rate before en rises.
      - tb_rs_sequencer (fast change ignored while awake, range change through OFF)
+@@ROWS@@

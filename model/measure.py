@@ -90,7 +90,6 @@ PATTERN_KEYS = {
               "alt_first", "alt_last", "sine_first", "sine_last"),
     "inl": ("tclk", "n_first", "n_clocks", "t_stop", "codes", "segments"),
     "cmrand": ("tclk", "n_first", "n_clocks", "t_stop", "codes", "random_first", "random_last"),
-    "cmloop": ("tclk", "t_stop", "tones_hz", "window_start", "window_stop"),
 }
 
 
@@ -135,7 +134,7 @@ def _crossing_up(time, values, threshold, after):
 
 
 def ready_time(wave, pattern):
-    """Rising crossing of ready at half its high level, checked against the first honoured clock."""
+    """Rising crossing of ready at half its high level, after en."""
     ready = wave.column("ready")
     high = ready.max()
     if high < 0.3:
@@ -144,12 +143,26 @@ def ready_time(wave, pattern):
     rise = _crossing_up(wave.time, ready, high / 2, start)
     if rise is None:
         raise MeasureError("ready never rose after en")
-    n_first = pattern["n_first"]
-    tclk = pattern["tclk"]
-    if not edge(n_first - 1, tclk) < rise <= edge(n_first, tclk):
-        raise MeasureError(f"ready rose at {rise * 1e9:.3f} ns, not between edges {n_first - 1} and "
-                           f"{n_first} ({edge(n_first - 1, tclk) * 1e9:.3f} to {edge(n_first, tclk) * 1e9:.3f} ns)")
     return rise
+
+
+def honoured_clock(wave, diff, pattern, delay):
+    """First clock whose code is honoured by the pin rule (valid high at the edge, ready risen
+    before it), checked against the output: no step before it, a step of its code's size on it."""
+    tclk = pattern["tclk"]
+    rise = ready_time(wave, pattern)
+    after_ready = math.floor(rise / tclk - 0.5) + 1
+    first = max(pattern["n_first"], after_ready)
+    if first >= pattern["alt_last"] - TURN_CLOCKS:
+        raise MeasureError(f"ready rose at {rise * 1e9:.3f} ns, too late for the alternation")
+
+    samples = wave.at(diff, edge(np.arange(first - 1, first + 2), tclk) + delay)
+    before, step = np.diff(samples)
+    expected = 2 * UNIT_V * slope_units(pattern["codes"][first])
+    if abs(before) > 0.25 * abs(expected) or abs(step - expected) > 0.5 * abs(expected):
+        raise MeasureError(f"output steps {before * 1e3:.1f} and {step * 1e3:.1f} mV about clock {first}, "
+                           f"where ready and valid make it the first honoured clock ({expected * 1e3:.1f} mV)")
+    return first
 
 
 def _line_fit(wave, values, start, stop, origin, points=41):
@@ -262,20 +275,24 @@ def tracking(wave, diff, pattern, delay):
 
 
 def burst(wave, pattern):
-    ready_time(wave, pattern)
+    """Wake time and tracking of the burst. Each figure stands alone: a wake that never meets its
+    rule leaves wake_ns out (with the reason in the returned errors) but the tracking is kept."""
     diff = wave.column("outp") - wave.column("outn")
     delay = turning_delay(wave, diff, pattern)
+    honoured_clock(wave, diff, pattern, delay)
 
-    en_time = pattern["t_en"] + EN_CROSSING
-    slope_time = wake_slope_time(wave, diff, pattern, delay)
-    cm_time = wake_cm_time(wave, pattern, en_time)
     track, gain = tracking(wave, diff, pattern, delay)
-    return {
-        "wake_ns": (max(slope_time, cm_time) - en_time) * 1e9,
-        "track_pct": track,
-        "gain_fit": gain,
-        "delay_ps": delay * 1e12,
-    }
+    figures = {"track_pct": track, "gain_fit": gain, "delay_ps": delay * 1e12}
+    errors = []
+    en_time = pattern["t_en"] + EN_CROSSING
+    try:
+        slope_time = wake_slope_time(wave, diff, pattern, delay)
+        cm_time = wake_cm_time(wave, pattern, en_time)
+    except MeasureError as error:
+        errors.append(f"no wake_ns: {error}")
+    else:
+        figures = {"wake_ns": (max(slope_time, cm_time) - en_time) * 1e9, **figures}
+    return figures, errors
 
 
 def slope_table(wave, values, pattern):
@@ -350,55 +367,7 @@ def cmrand(wave, pattern):
     return {"excursion_mv": 1e3 * max(at_rise, float(np.max(np.abs(error[after]))))}
 
 
-def tone(wave, values, frequency, start, stop):
-    """Complex amplitude of one tone over [start, stop] by a single-bin DFT."""
-    count = max(8192, 4 * int(np.count_nonzero((wave.time >= start) & (wave.time <= stop))))
-    grid = np.linspace(start, stop, count, endpoint=False)
-    samples = wave.at(values, grid)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
-
-
-def phase_margin(frequencies, closed_loop):
-    """Crossover (Hz) and phase margin (deg) of T = H / (1 - H) from closed-loop samples."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    closed_loop = np.asarray(closed_loop, dtype=complex)
-    if np.any(closed_loop == 1):
-        raise MeasureError("closed-loop response of exactly one")
-    loop = closed_loop / (1 - closed_loop)
-    magnitude = np.abs(loop)
-
-    # unwrapped so that the type-2 loop sits near -180 degrees at the lowest tone
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360 * np.round((phase[0] + 180) / 360)
-
-    for index in range(len(frequencies) - 1):
-        if magnitude[index] >= 1 > magnitude[index + 1]:
-            position = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
-            log_f = math.log(frequencies[index]) + position * (math.log(frequencies[index + 1]) - math.log(frequencies[index]))
-            crossing_phase = phase[index] + position * (phase[index + 1] - phase[index])
-            return math.exp(log_f), 180 + crossing_phase
-    raise MeasureError(f"|T| does not cross 1 between {frequencies[0] / 1e6:g} and {frequencies[-1] / 1e6:g} MHz")
-
-
-def cmloop(wave, pattern):
-    start, stop = pattern["window_start"], pattern["window_stop"]
-    if not wave.time[0] <= start < stop <= wave.time[-1] * (1 + 1e-9):
-        raise MeasureError(f"analysis window {start:.4g} to {stop:.4g} s is not inside the run")
-    stop = min(stop, wave.time[-1])
-    frequencies = sorted(pattern["tones_hz"])
-    reference = wave.column("ref")
-    sense = wave.column("sense")
-    closed_loop = []
-    for frequency in frequencies:
-        drive = tone(wave, reference, frequency, start, stop)
-        if abs(drive) == 0:
-            raise MeasureError(f"no reference tone at {frequency / 1e6:g} MHz")
-        closed_loop.append(tone(wave, sense, frequency, start, stop) / drive)
-    crossover, margin = phase_margin(frequencies, closed_loop)
-    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6}
-
-
-MEASURES = {"burst": burst, "inl": inl, "cmrand": cmrand, "cmloop": cmloop}
+MEASURES = {"burst": burst, "inl": inl, "cmrand": cmrand}
 
 
 def post_main(bench, environ=None):
@@ -416,6 +385,9 @@ def post_main(bench, environ=None):
         pattern = load_pattern(Path("build/patterns") / f"{bench}_{range_name}.json", bench, range_name)
         wave = read_wave(Path(signoff_dir) / "wave.txt")
         figures = MEASURES[bench](wave, pattern)
+        errors = []
+        if isinstance(figures, tuple):
+            figures, errors = figures
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
@@ -423,6 +395,8 @@ def post_main(bench, environ=None):
         if not math.isfinite(value):
             print(f"{bench}: {name} is not finite", file=sys.stderr)
             return 1
+    for error in errors:
+        print(f"{bench}: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -10,16 +10,18 @@ import numpy as np
 from model import A_PRODUCT, FS, RANGES, TCLK, UNIT_V, slope_units
 from model.encoder import encode, integral
 
-BENCHES = ("burst", "cmrand", "inl", "power", "cmloop", "pd")
+BENCHES = ("burst", "cmrand", "inl", "power", "pd")
 SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "rs_sequencer.sv"
 COUNT_NAMES = ("CHARGE_FAST", "CHARGE_SLOW", "SETTLE_FAST", "SETTLE_SLOW")
 
-# clocks from en to the sequencer's first tick, a placeholder until the driver's simulation gives it
+# clocks from the en edge to the sequencer's first tick edge: two synchronizer stages and the
+# divider's first count, taken from the driver's simulation
 SYNC_CLOCKS = 4
 CLOCKS_PER_TICK = 4
 
 EDGE = 30e-12
-N_EN = {"fast": 80, "slow": 20}
+# en rises 5 ns after the supply ramp ends
+N_EN = {"fast": 50, "slow": 13}
 
 BURST_ALTERNATION = 16
 BURST_SINE = 200
@@ -29,24 +31,30 @@ MARGIN_CODES = (4, 3)
 CMRAND_CLOCKS = 200
 CMRAND_SEED = 1
 CMRAND_PEAK = 0.9
+INL_ALTERNATION = 16
 INL_ORDER = (7, 0, 6, 1, 5, 2, 4, 3)
 # 0.35 and 0.85 V about the 0.6 V start, in whole units so the crossings are compared exactly;
 # the margin past the tabled 0.40 to 0.80 V keeps the window covered at a 15% low slope
 INL_LIMIT_UNITS = round(0.25 / UNIT_V)
 POWER_ALTERNATION = 64
-CMLOOP_CLOCKS = {"fast": 640, "slow": 160}
-CMLOOP_TONES_HZ = (5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6)
-CMLOOP_TONE_V = 1e-3
-CMLOOP_PERIOD = 200e-9
-PD_CLOCKS = {"fast": 400, "slow": 100}
 
-# core benches (inl, cmrand, cmloop) drive the switch gates through kit inverters from these
-# sources, with the sequencer's state times; clock edge to gate as in the driver, and every
-# switch turning on 25 ps before its partner turns off, as the driver's crossing does
-CORE_BENCHES = ("inl", "cmrand", "cmloop")
+# power-down bench: en low with the clock running, then a wake that is cut short by a stopped
+# clock and en falling; each phase is measured over its last 50 ns
+PD_TIMES = {"t_first": 70e-9, "t_wake": 75e-9, "t_clock_stop": 100e-9, "t_en_fall": 105e-9,
+            "t_stop": 200e-9}
+
+# core benches (inl, cmrand) hold neither driver nor sequencer. They start settled, from the
+# operating point of the reset state with the bias up, release reset_cm at once, and give the
+# common-mode loop the sequencer's settle time before ready. The switch gates come from kit
+# inverters with the driver's clock-to-gate latency, every switch turning on 25 ps before its
+# partner turns off, and the quads alternate in the neutral state for the last clocks before
+# ready as the driver's do.
+CORE_BENCHES = ("inl", "cmrand")
+CORE_SETTLE = 64e-9
+CORE_RCM_RELEASE = 2e-9
+WARM_CLOCKS = 16
 GATE_LATENCY = 150e-12
 GATE_OVERLAP = 25e-12
-PD_FALL_CLOCKS = 6
 
 
 class PatternError(Exception):
@@ -147,7 +155,7 @@ def cmrand_codes(a=A_PRODUCT):
 
 
 def inl_codes():
-    codes = []
+    codes = _alternation(7, 0, INL_ALTERNATION)
     segments = []
     total = 0
 
@@ -160,7 +168,10 @@ def inl_codes():
             if done():
                 return first
 
+    # one clock past the limit, so code 7 starts well below the window
     first = hold(0, lambda: total <= -INL_LIMIT_UNITS)
+    codes.append(0)
+    total += slope_units(0)
     lead_in = {"code": 0, "first": first, "last": len(codes) - 1}
 
     for code in INL_ORDER:
@@ -186,11 +197,6 @@ def power_codes():
     return codes, {"alt_first": 0, "alt_last": POWER_ALTERNATION - 1}
 
 
-def cmloop_codes(range_name):
-    count = CMLOOP_CLOCKS[range_name]
-    return _alternation(3, 4, count), {"alt_first": 0, "alt_last": count - 1}
-
-
 def _shift(marks, offset):
     shifted = {}
     for key, value in marks.items():
@@ -205,6 +211,16 @@ def _shift(marks, offset):
     return shifted
 
 
+def _body(bench):
+    if bench == "burst":
+        return burst_codes()
+    if bench == "cmrand":
+        return cmrand_codes()
+    if bench == "inl":
+        return inl_codes()
+    return power_codes()
+
+
 def build(bench, range_name, counts=None):
     """Pattern of one bench and range as a dictionary (the json content)."""
     if bench not in BENCHES or range_name not in RANGES:
@@ -213,42 +229,34 @@ def build(bench, range_name, counts=None):
     pattern = {"bench": bench, "range": range_name, "tclk": tclk}
 
     if bench == "pd":
-        # en stays low for the whole run, so nothing is ever honoured
-        n_clocks = PD_CLOCKS[range_name]
-        pattern.update(t_en=None, n_en=None, n_first=None, en_held_low=True, n_clocks=n_clocks,
-                       t_stop=n_clocks * tclk, codes=[0] * n_clocks)
+        n_clocks = round(PD_TIMES["t_stop"] / tclk)
+        pattern.update(PD_TIMES, t_en=None, n_en=None, n_first=None, n_clocks=n_clocks,
+                       codes=[0] * n_clocks, valid=[0] * n_clocks)
         return pattern
 
-    n_en = N_EN[range_name]
-    n_first = first_honoured(n_en, range_name == "fast", counts)
-    if bench == "burst":
-        body, marks = burst_codes()
-    elif bench == "cmrand":
-        body, marks = cmrand_codes()
-    elif bench == "inl":
-        body, marks = inl_codes()
-    elif bench == "power":
-        body, marks = power_codes()
+    body, marks = _body(bench)
+    if bench in CORE_BENCHES:
+        # settled start: static neutral, then the warm alternation, then the first honoured code
+        n_first = round(CORE_SETTLE / tclk)
+        lead = [0] * (n_first - WARM_CLOCKS) + _alternation(7, 0, WARM_CLOCKS)
+        pattern.update(t_en=None, n_en=None, t_rcm=CORE_RCM_RELEASE)
     else:
-        body, marks = cmloop_codes(range_name)
+        n_en = N_EN[range_name]
+        n_first = first_honoured(n_en, range_name == "fast", counts)
+        lead = [0] * n_first
+        pattern.update(n_en=n_en, t_en=n_en * tclk + tclk / 4)
 
-    codes = [0] * n_first + [int(code) for code in body]
+    codes = lead + [int(code) for code in body]
     n_clocks = len(codes)
-    pattern.update(t_en=n_en * tclk + tclk / 4, n_en=n_en, n_first=n_first,
-                   t_run=(n_first + 0.5) * tclk, n_clocks=n_clocks, t_stop=n_clocks * tclk)
+    pattern.update(n_first=n_first, t_run=(n_first + 0.5) * tclk, n_clocks=n_clocks,
+                   t_stop=n_clocks * tclk)
     pattern.update(_shift(marks, n_first))
-
-    if bench == "cmloop":
-        periods = math.floor((n_clocks - n_first) * tclk / CMLOOP_PERIOD + 1e-9)
-        if periods < 1:
-            raise PatternError("cmloop run holds no full 200 ns period after the first honoured clock")
-        pattern.update(tones_hz=list(CMLOOP_TONES_HZ), tone_amplitude_v=CMLOOP_TONE_V,
-                       window_start=pattern["t_stop"] - periods * CMLOOP_PERIOD,
-                       window_stop=pattern["t_stop"])
     if bench in ("burst", "power"):
         pattern["margin_codes"] = list(MARGIN_CODES)
 
+    # code-valid input: low before the first honoured clock, high from it on
     pattern["codes"] = codes
+    pattern["valid"] = [int(n >= n_first) for n in range(n_clocks)]
     return pattern
 
 
@@ -283,26 +291,30 @@ def _source(name, node, points):
 def spice_text(pattern):
     tclk = pattern["tclk"]
     codes = pattern["codes"]
+    t_stop = pattern["t_stop"]
     text = f"* generated by model/patterns.py ({pattern['bench']} bench, {pattern['range']} range), do not edit\n"
-    text += f".param t_stop={_time(pattern['t_stop'])}\n"
-    if pattern["n_first"] is not None:
+    text += f".param t_stop={_time(t_stop)}\n"
+    if pattern["bench"] == "pd":
+        for name in ("t_first", "t_wake", "t_clock_stop", "t_en_fall"):
+            text += f".param {name}={_time(pattern[name])}\n"
+    else:
         text += f".param t_run={_time(pattern['t_run'])}\n"
+    if pattern["bench"] in CORE_BENCHES:
+        return text + core_text(pattern)
+
     for bit in (2, 1, 0):
         levels = [(code >> bit) & 1 for code in codes]
-        text += _source(f"vcode{bit}", f"code{bit}", _pwl(levels, tclk, pattern["t_stop"]))
-    if pattern["t_en"] is None:
-        text += f"ven ensrc 0 pwl(0 0 {_time(pattern['t_stop'])} 0)\n"
+        text += _source(f"vcode{bit}", f"code{bit}", _pwl(levels, tclk, t_stop))
+    text += _source("vvalid", "validsrc", _pwl(pattern["valid"], tclk, t_stop))
+    if pattern["bench"] == "pd":
+        wake, fall = pattern["t_wake"], pattern["t_en_fall"]
+        text += (f"ven ensrc 0 pwl(0 0 {_time(wake)} 0 {_time(wake + EDGE)} {{vdd}} "
+                 f"{_time(fall)} {{vdd}} {_time(fall + EDGE)} 0)\n")
+        stop = pattern["t_clock_stop"]
+        text += f"vclkgate clkgate 0 pwl(0 {{vdd}} {_time(stop)} {{vdd}} {_time(stop + EDGE)} 0)\n"
     else:
         t_en = pattern["t_en"]
-        text += f"ven ensrc 0 pwl(0 0 {_time(t_en)} 0 {_time(t_en + EDGE)} {{vdd}} {_time(pattern['t_stop'])} {{vdd}})\n"
-    if "tones_hz" in pattern:
-        # tones in series from the 0.6 V reference at vcm0 to the bench's vcm source node
-        nodes = [f"vcm{index}" for index in range(len(pattern["tones_hz"]))] + ["vcmsrc"]
-        for index, frequency in enumerate(pattern["tones_hz"]):
-            text += (f"vtone{index} {nodes[index + 1]} {nodes[index]} "
-                     f"sin(0 {pattern['tone_amplitude_v']:g} {frequency:g})\n")
-    if pattern["bench"] in CORE_BENCHES:
-        text += core_text(pattern)
+        text += f"ven ensrc 0 pwl(0 0 {_time(t_en)} 0 {_time(t_en + EDGE)} {{vdd}} {_time(t_stop)} {{vdd}})\n"
     return text
 
 
@@ -319,16 +331,10 @@ def gate_levels(code, neutral):
     return levels
 
 
-def core_drive(pattern, counts=None):
+def core_drive(pattern):
     """Times of the control steps and the gate sources of a core bench (no driver, no sequencer)."""
-    if counts is None:
-        counts = read_counts()
-    tclk, n_en, n_first = pattern["tclk"], pattern["n_en"], pattern["n_first"]
-    charge = counts["CHARGE_" + ("FAST" if pattern["range"] == "fast" else "SLOW")]
-    t_pd = (n_en + PD_FALL_CLOCKS + 0.5) * tclk
-    times = {"t_pd": t_pd, "t_charge_end": t_pd + CLOCKS_PER_TICK * charge * tclk,
-             "t_neutral_end": (n_first + 0.5) * tclk + GATE_LATENCY}
-
+    n_first = pattern["n_first"]
+    times = {"t_rcm": pattern["t_rcm"], "t_neutral_end": (n_first + 0.5) * pattern["tclk"] + GATE_LATENCY}
     sources = {}
     for n, code in enumerate(pattern["codes"]):
         neutral = int(n < n_first)
@@ -351,19 +357,13 @@ def _gate_pwl(name, levels, tclk, t_stop):
     return points
 
 
-def core_text(pattern, counts=None):
-    times, sources = core_drive(pattern, counts)
+def core_text(pattern):
+    times, sources = core_drive(pattern)
     t_stop = pattern["t_stop"]
-    text = ""
-    for name, start_level, step in (("pd", 1, times["t_pd"]), ("charge", 0, None),
-                                    ("rcm", 1, times["t_charge_end"]), ("rdm", 1, times["t_neutral_end"])):
-        if name == "charge":
-            high, low = times["t_pd"], times["t_charge_end"]
-            text += (f"vchsrc chsrc 0 pwl(0 0 {_time(high)} 0 {_time(high + EDGE)} {{vdd}} "
-                     f"{_time(low)} {{vdd}} {_time(low + EDGE)} 0)\n")
-            continue
-        text += (f"v{name}src {name}src 0 pwl(0 {{vdd}} {_time(step)} {{vdd}} {_time(step + EDGE)} 0)\n")
-    # ready rises in the clock period before the first honoured edge, as the driver's does
+    text = "vpdsrc pdsrc 0 0\nvchsrc chsrc 0 0\n"
+    for name, step in (("rcm", times["t_rcm"]), ("rdm", times["t_neutral_end"])):
+        text += f"v{name}src {name}src 0 pwl(0 {{vdd}} {_time(step)} {{vdd}} {_time(step + EDGE)} 0)\n"
+    # ready rises in the clock period before the first honoured edge
     t_ready = pattern["n_first"] * pattern["tclk"]
     text += f"vreadysrc ready 0 pwl(0 0 {_time(t_ready)} 0 {_time(t_ready + EDGE)} {{vdd}})\n"
     for name, levels in sources.items():

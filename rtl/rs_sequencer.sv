@@ -15,10 +15,10 @@ module rs_sequencer (
 );
 
     // state lengths in ticks
-    localparam logic [6:0] CHARGE_FAST = 7'd60;
-    localparam logic [6:0] CHARGE_SLOW = 7'd15;
-    localparam logic [6:0] SETTLE_FAST = 7'd125;
-    localparam logic [6:0] SETTLE_SLOW = 7'd60;
+    localparam logic [6:0] CHARGE_FAST = 7'd40;
+    localparam logic [6:0] CHARGE_SLOW = 7'd10;
+    localparam logic [6:0] SETTLE_FAST = 7'd32;
+    localparam logic [6:0] SETTLE_SLOW = 7'd8;
 
     localparam logic [1:0] OFF    = 2'd0;
     localparam logic [1:0] CHARGE = 2'd1;

@@ -5,7 +5,7 @@
 * drains into that output. the amplifier holds the replica's switch node at the reference,
 * so a switch node sits at the same voltage whichever output its bit feeds and no charge
 * is carried from one output to the other at a toggle
-.subckt rs_core_pline vdd vss vbp vbn pd pdb ref out g
+.subckt rs_core_pline vdd vss vbp vbn pd pdb kick ref out g
 xrs x vbp vdd vdd sg13_lv_pmos w=10u l=2u $ tenth of a unit at unit density
 xrw y vss x vdd sg13_lv_pmos w=0.8u l=0.13u $ unit switch density, on
 xrc out g y vdd sg13_lv_pmos w=2u l=0.5u $ unit cascode density, drains into the output like the array
@@ -18,7 +18,10 @@ xma m da vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
 xmb g db vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
 xmn m m vss vss sg13_lv_nmos w=4u l=0.5u $ folds side a to the output
 xmo g m vss vss sg13_lv_nmos w=4u l=0.5u $ matches xmn
-xdec g vdd cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+* 2 pF holds the line against the toggles. three quarters of it hang on a node that falls
+* at wake, so the line lands near its level instead of slewing 0.7 V on the amplifier's tail
+xdeck g kick cap_cmim w=31.6u l=31.6u $ 1.5 pF of about 2.5 pF drops the line by 0.6 vdd
+xdecv g vdd cap_cmim w=18.3u l=18.3u $ 0.5 pF
 * power-down: both mirrors off and the line at vdd, because floating mirror nodes leak at 85 C
 xoffa da pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoffb db pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -26,7 +29,7 @@ xoffm m pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoffg g pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends rs_core_pline
 
-.subckt rs_core_nline vdd vss vbp vbn vtrim pd pdb ref out g
+.subckt rs_core_nline vdd vss vbp vbn vtrim pd pdb kick ref out g
 xrs x vbn vss vss sg13_lv_nmos w=2.5u l=7u $ tenth of a unit at unit density
 xrt x vtrim vss vss sg13_lv_nmos w=0.3u l=7u $ trim leg density
 xrw y vdd x vss sg13_lv_nmos w=0.4u l=0.13u $ unit switch density, on
@@ -40,7 +43,9 @@ xma m da vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
 xmb g db vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
 xmp m m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ folds side a to the output
 xmo g m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xmp
-xdec g vss cap_cmim w=37u l=37u $ 2 pF holds the line against the cascodes' turn-on kick
+* as in rs_core_pline, with the kick node rising at wake
+xdeck g kick cap_cmim w=27.1u l=27.1u $ 1.1 pF of about 2.3 pF lifts the line by 0.48 vdd
+xdecv g vss cap_cmim w=24.5u l=24.5u $ 0.9 pF
 * power-down: both mirrors off and the line at vss
 xoffa da pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoffb db pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -48,7 +53,7 @@ xoffm m pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoffg g pd vss vss sg13_lv_nmos w=1u l=0.13u
 .ends rs_core_nline
 
-.subckt rs_core vdd vss vbp vcp vbn vcn vtrim pd gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn
+.subckt rs_core vdd vss vbp vcp vbn vcn vtrim pd charge fast gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 outp outn
 xarray vdd vss vbp vbn vtrim xp4 xp2 xp1 xn4 xn2 xn1 rs_array
 xq4 vdd vss gcpp gcpn gcnp gcnn xp4 xn4 gpp4 gpn4 gnp4 gnn4 outp outn rs_quad units=4
 xq2 vdd vss gcpp gcpn gcnp gcnn xp2 xn2 gpp2 gpn2 gnp2 gnn2 outp outn rs_quad units=2
@@ -70,10 +75,21 @@ xmdn mid mid vss vss sg13_lv_nmos w=1u l=2u $ diode, also takes up the replica m
 
 * cascode gate lines
 xpdb pdb pd vdd vss sg13g2_inv_1
-xlpp vdd vss vbp vbn pd pdb refp outp gcpp rs_core_pline
-xlpn vdd vss vbp vbn pd pdb refp outn gcpn rs_core_pline
-xlnp vdd vss vbp vbn vtrim pd pdb refn outp gcnp rs_core_nline
-xlnn vdd vss vbp vbn vtrim pd pdb refn outn gcnn rs_core_nline
+xkn kickn pd vdd vss sg13g2_inv_4 $ rises at wake, drives 2.2 pF of nmos line decoupling
+xkp kickp kickn vdd vss sg13g2_inv_4 $ falls at wake, drives 3 pF of pmos line decoupling
+xlpp vdd vss vbp vbn pd pdb kickp refp outp gcpp rs_core_pline
+xlpn vdd vss vbp vbn pd pdb kickp refp outn gcpn rs_core_pline
+xlnp vdd vss vbp vbn vtrim pd pdb kickn refn outp gcnp rs_core_nline
+xlnn vdd vss vbp vbn vtrim pd pdb kickn refn outn gcnn rs_core_nline
+
+* cascode line presets
+* during charge each line is also tied to the bias's cascode level, so the array's drains
+* come up and kick vbp and vbn while the charge helpers still hold them. the amplifiers
+* then trim the lines by a few mV
+xpcpp gcpp charge vcp vss sg13_lv_nmos w=4u l=0.13u
+xpcpn gcpn charge vcp vss sg13_lv_nmos w=4u l=0.13u
+xpcnp gcnp charge vcn vss sg13_lv_nmos w=4u l=0.13u $ weak near 0.6 V at ss_cold, the amplifier finishes
+xpcnn gcnn charge vcn vss sg13_lv_nmos w=4u l=0.13u $ as xpcnp
 
 * wire loads
 xwop outp vss cparasitic c=40f $ output bus across three quads and the reset switches

@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 from model import FS, UNIT_V
-from model.measure import (MeasureError, Wave, burst, cmloop, cmrand, inl, linearity, load_pattern,
-                           phase_margin, read_wave)
+from model.measure import MeasureError, Wave, burst, cmrand, inl, linearity, load_pattern, read_wave
 from model.patterns import build, json_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,6 +61,12 @@ def write_wave(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def burst_figures(wave, pattern):
+    figures, errors = burst(wave, pattern)
+    assert errors == []
+    return figures
+
+
 def burst_case(range_name="fast", delay=0.12e-9, gain=1.0, noise=0.0, weak_clocks=0, cm_tau=None,
                cm_start=None, ready_rise=None, seed=1):
     pattern = build("burst", range_name, COUNTS)
@@ -89,7 +94,7 @@ def burst_case(range_name="fast", delay=0.12e-9, gain=1.0, noise=0.0, weak_clock
 @pytest.mark.parametrize("range_name, delay", [("fast", 0.12e-9), ("fast", 0.31e-9), ("slow", 0.45e-9)])
 def test_turning_delay_of_triangle(range_name, delay):
     wave, pattern = burst_case(range_name, delay)
-    figures = burst(wave, pattern)
+    figures = burst_figures(wave, pattern)
     assert figures["delay_ps"] == pytest.approx(delay * 1e12, abs=0.5)
     assert figures["gain_fit"] == pytest.approx(1.0, abs=1e-6)
     assert figures["track_pct"] < 1e-4
@@ -113,7 +118,7 @@ def test_turning_delay_of_rounded_triangle():
     columns = {"time": time[keep], "v(outp)": 0.6 + lagged[keep] / 2, "v(outn)": 0.6 - lagged[keep] / 2,
                "v(ready)": ready_wave(time[keep], pattern)}
     wave = Wave(list(columns), np.column_stack(list(columns.values())))
-    figures = burst(wave, pattern)
+    figures = burst_figures(wave, pattern)
     assert figures["delay_ps"] == pytest.approx((delay + tau) * 1e12, abs=0.5)
 
     # the first step starts on a softer corner (from no slope) and is 2.4% long, so the wake takes one more clock
@@ -125,7 +130,7 @@ def test_wake_set_by_slope():
     delay = 0.12e-9
     wave, pattern = burst_case(delay=delay, weak_clocks=5, cm_tau=2e-9, cm_start=60e-9)
     expected = edge(pattern["n_first"] + 5, pattern["tclk"]) + delay - (pattern["t_en"] + 15e-12)
-    assert burst(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
+    assert burst_figures(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
 
 
 def test_wake_set_by_common_mode():
@@ -136,24 +141,38 @@ def test_wake_set_by_common_mode():
     settle = start + tau * math.log(0.05 / (3e-3 + final))
     expected = settle - (pattern["t_en"] + 15e-12)
     assert settle > edge(pattern["n_first"], pattern["tclk"])
-    assert burst(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=0.02)
+    assert burst_figures(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=0.02)
 
 
 def test_wake_from_first_honoured_clock():
     delay = 0.2e-9
     wave, pattern = burst_case(delay=delay)
     expected = edge(pattern["n_first"], pattern["tclk"]) + delay - (pattern["t_en"] + 15e-12)
-    assert burst(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
+    assert burst_figures(wave, pattern)["wake_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
 
 
 def test_tracking_error_of_known_noise():
     sigma = 2e-3
     wave, pattern = burst_case(gain=0.97, noise=sigma)
-    figures = burst(wave, pattern)
+    figures = burst_figures(wave, pattern)
     # noise sits on the turning points, and a mid-segment sample averages two of them
     expected = 100 * sigma / math.sqrt(2) / (0.97 * 2 * FS * UNIT_V / math.sqrt(2))
     assert figures["gain_fit"] == pytest.approx(0.97, abs=0.005)
     assert figures["track_pct"] == pytest.approx(expected, rel=0.15)
+
+
+def test_unequal_steps_leave_wake_out():
+    # up steps 3% larger than down steps never meet the 1% rule; the tracking is still given
+    slopes = IDEAL.copy()
+    slopes[7] *= 1.03
+    pattern = build("burst", "slow", COUNTS)
+    knots, outp, outn = pump(pattern, 0.4e-9, slopes, slopes)
+    time = sample_grid(knots, pattern["t_stop"], pattern["tclk"])
+    columns = {"time": time, "v(outp)": np.interp(time, knots, outp), "v(outn)": np.interp(time, knots, outn),
+               "v(ready)": ready_wave(time, pattern)}
+    figures, errors = burst(Wave(list(columns), np.column_stack(list(columns.values()))), pattern)
+    assert "wake_ns" not in figures and "track_pct" in figures
+    assert len(errors) == 1 and "1%" in errors[0]
 
 
 def test_swapped_outputs_fail():
@@ -163,14 +182,28 @@ def test_swapped_outputs_fail():
         burst(swapped, pattern)
 
 
-def test_ready_outside_its_clock_fails():
-    pattern = build("burst", "fast", COUNTS)
-    late = edge(pattern["n_first"], pattern["tclk"]) + 0.1e-9
-    early = edge(pattern["n_first"] - 2, pattern["tclk"]) + 0.1e-9
-    for rise in (late, early):
-        wave, pattern = burst_case(ready_rise=rise)
-        with pytest.raises(MeasureError, match="ready rose"):
-            burst(wave, pattern)
+def test_honoured_clock_follows_ready_and_valid():
+    # ready well ahead of valid: valid sets the first honoured clock
+    early = edge(pattern_first() - 6, 0.5e-9) + 0.1e-9
+    wave, pattern = burst_case(ready_rise=early)
+    assert burst_figures(wave, pattern)["track_pct"] < 1e-4
+
+    # ready after the edge on which the output first moved
+    late = edge(pattern_first(), 0.5e-9) + 0.1e-9
+    wave, pattern = burst_case(ready_rise=late)
+    with pytest.raises(MeasureError, match="first honoured"):
+        burst_figures(wave, pattern)
+
+
+def test_output_moving_before_its_clock_fails():
+    wave, pattern = burst_case()
+    pattern = dict(pattern, n_first=pattern["n_first"] + 1)
+    with pytest.raises(MeasureError, match="first honoured"):
+        burst_figures(wave, pattern)
+
+
+def pattern_first():
+    return build("burst", "fast", COUNTS)["n_first"]
 
 
 def inl_wave(slopes_p=IDEAL, slopes_n=IDEAL, bend=0.0, range_name="fast"):
@@ -293,75 +326,6 @@ def test_cmrand_integral_check():
         cmrand(wave, pattern)
 
 
-def loop_gain(frequency, crossover, zero=5e6, pole=80e6):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    shape = (1 + s / (2 * np.pi * zero)) / (s ** 2 * (1 + s / (2 * np.pi * pole)))
-    return shape / abs(shape_at(crossover, zero, pole))
-
-
-def shape_at(frequency, zero, pole):
-    s = 2j * np.pi * frequency
-    return (1 + s / (2 * np.pi * zero)) / (s ** 2 * (1 + s / (2 * np.pi * pole)))
-
-
-def cmloop_case(crossover, sign=1.0):
-    pattern = build("cmloop", "fast", COUNTS)
-    tones = np.array(pattern["tones_hz"])
-    loop = loop_gain(tones, crossover)
-    closed = sign * loop / (1 + loop)
-    rng = np.random.default_rng(2)
-    time = np.unique(np.concatenate([np.cumsum(rng.uniform(5e-12, 40e-12, 40000)), [pattern["t_stop"]]]))
-    time = time[time <= pattern["t_stop"]]
-    ref = np.full_like(time, 0.6)
-    sense = np.full_like(time, 0.6) + 2e-3 * np.sin(2 * np.pi * 2e9 * time)
-    for frequency, response in zip(tones, closed):
-        phase = 2 * np.pi * frequency * time
-        ref += 1e-3 * np.cos(phase)
-        sense += 1e-3 * abs(response) * np.cos(phase + np.angle(response))
-    columns = {"time": time, "ref": ref, "sense": sense, "ready": ready_wave(time, pattern)}
-    return Wave(list(columns), np.column_stack(list(columns.values()))), pattern
-
-
-def test_phase_margin_at_a_tone():
-    wave, pattern = cmloop_case(20e6)
-    figures = cmloop(wave, pattern)
-    expected = math.degrees(math.atan(20 / 5) - math.atan(20 / 80))
-    assert figures["crossover_mhz"] == pytest.approx(20, rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
-
-
-def test_phase_margin_between_tones():
-    wave, pattern = cmloop_case(25e6)
-    figures = cmloop(wave, pattern)
-    expected = math.degrees(math.atan(25 / 5) - math.atan(25 / 80))
-    assert figures["crossover_mhz"] == pytest.approx(25, rel=0.03)
-    assert figures["pm_deg"] == pytest.approx(expected, abs=1.5)
-
-
-def test_phase_margin_of_known_second_order_loop():
-    # pure type-2 loop with a zero: margin atan(fc / fz), at fc = 10 MHz and fz = 5 MHz
-    tones = np.array([5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6])
-    s = 2j * np.pi * tones
-    wz = 2 * np.pi * 5e6
-    loop = (1 + s / wz) / s ** 2
-    loop /= abs((1 + 2j * np.pi * 10e6 / wz) / (2j * np.pi * 10e6) ** 2)
-    crossover, margin = phase_margin(tones, loop / (1 + loop))
-    assert crossover == pytest.approx(10e6, rel=1e-6)
-    assert margin == pytest.approx(math.degrees(math.atan(2)), abs=1e-6)
-
-
-def test_no_crossover_fails():
-    wave, pattern = cmloop_case(200e6)
-    with pytest.raises(MeasureError, match="does not cross"):
-        cmloop(wave, pattern)
-
-
-def test_inverted_sense_fails():
-    wave, pattern = cmloop_case(20e6, sign=-1.0)
-    with pytest.raises(MeasureError, match="does not cross"):
-        cmloop(wave, pattern)
-
-
 def test_read_wave(tmp_path):
     path = tmp_path / "wave.txt"
     write_wave(path, {"time": np.array([0, 1e-9, 1e-9, 2e-9]), "v(outp)": np.array([0.6, 0.7, 0.7, 0.8])})
@@ -394,7 +358,7 @@ def test_read_wave_rejects(tmp_path, text, reason):
 def test_load_pattern_checks(tmp_path):
     path = tmp_path / "inl_fast.json"
     path.write_text(json_text(build("inl", "fast", COUNTS)))
-    assert load_pattern(path, "inl", "fast")["n_first"] == 368
+    assert load_pattern(path, "inl", "fast")["n_first"] == 128
     with pytest.raises(MeasureError, match="expected"):
         load_pattern(path, "inl", "slow")
     path.write_text(path.read_text().replace('"segments"', '"sections"'))
@@ -434,7 +398,6 @@ def figures_of(output):
     ("inl", lambda: inl_wave(), ["inl_lsb", "updown_pct", "inl_outp_lsb", "inl_outn_lsb",
                                  "updown_outp_pct", "updown_outn_pct"]),
     ("cmrand", lambda: cmrand_case()[:2], ["excursion_mv"]),
-    ("cmloop", lambda: cmloop_case(20e6), ["pm_deg", "crossover_mhz"]),
 ])
 def test_post_wrappers(tmp_path, bench, case, names):
     wave, pattern = case()

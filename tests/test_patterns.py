@@ -10,7 +10,7 @@ from model.encoder import encode, integral
 from model.patterns import PatternError, build, first_honoured, json_text, read_counts, spice_text, write_all
 
 COUNTS = {"CHARGE_FAST": 20, "CHARGE_SLOW": 5, "SETTLE_FAST": 50, "SETTLE_SLOW": 13}
-FIRST = {"fast": 368, "slow": 100}
+FIRST = {"fast": 50 + 4 + 4 * 71, "slow": 13 + 4 + 4 * 19}
 
 
 def pwl_points(text, name):
@@ -75,8 +75,8 @@ def test_time_base(range_name):
     pattern = build("burst", range_name, COUNTS)
     tclk = {"fast": 0.5e-9, "slow": 2e-9}[range_name]
     assert pattern["tclk"] == tclk
-    assert pattern["n_en"] * tclk == pytest.approx(40e-9)
-    assert pattern["t_en"] == pytest.approx(40e-9 + tclk / 4)
+    assert pattern["n_en"] * tclk == pytest.approx(25e-9, abs=1.1e-9)
+    assert pattern["t_en"] == pytest.approx(pattern["n_en"] * tclk + tclk / 4)
     assert pattern["n_first"] == FIRST[range_name]
     assert pattern["t_stop"] == pytest.approx(pattern["n_clocks"] * tclk)
     assert len(pattern["codes"]) == pattern["n_clocks"]
@@ -115,7 +115,8 @@ def test_burst_codes():
 def test_cmrand_codes():
     pattern = build("cmrand", "slow", COUNTS)
     first, last = pattern["random_first"], pattern["random_last"]
-    assert (first, last) == (100, 299)
+    assert (first, last) == (32, 231)
+    assert pattern["valid"][first - 1:first + 1] == [0, 1]
     codes = np.array(pattern["codes"][first:last + 1])
     assert np.max(np.abs(integral(codes))) <= FS
 
@@ -145,9 +146,15 @@ def test_inl_segments(range_name):
     first = pattern["n_first"]
     outp = 0.6 + UNIT_V * np.cumsum(np.where(np.arange(len(codes)) >= first, 2 * codes - 7, 0))
 
+    # an honoured alternation first, then the lead-in one clock past the low turning level
+    assert list(codes[first:first + 16]) == [7, 0] * 8
     lead = pattern["lead_in"]
-    assert lead["first"] == first and lead["code"] == 0
-    assert outp[lead["last"]] <= LOW + 1e-12 < outp[lead["last"] - 1]
+    assert lead["first"] == first + 16 and lead["code"] == 0
+    assert outp[lead["last"] - 1] <= LOW + 1e-12 < outp[lead["last"] - 2]
+
+    # settled start: static neutral, then the neutral alternation before ready
+    assert pattern["n_en"] is None and first * pattern["tclk"] == pytest.approx(patterns.CORE_SETTLE)
+    assert list(codes[first - 16:first]) == [7, 0] * 8 and set(codes[:first - 16]) == {0}
 
     segments = pattern["segments"]
     assert [segment["code"] for segment in segments] == [7, 0, 6, 1, 5, 2, 4, 3]
@@ -165,36 +172,33 @@ def test_inl_segments(range_name):
     assert pattern["n_clocks"] == previous + 1 + patterns.MARGIN
 
 
-def test_power_and_cmloop_codes():
+def test_power_codes():
     power = build("power", "fast", COUNTS)
     first = power["n_first"]
     assert power["codes"][first:first + 64] == [0, 7] * 32
     assert power["n_clocks"] == first + 68
     assert power["t_run"] == pytest.approx((first + 0.5) * 0.5e-9)
-
-    for range_name, count in (("fast", 640), ("slow", 160)):
-        loop = build("cmloop", range_name, COUNTS)
-        first = loop["n_first"]
-        assert loop["codes"][first:] == [3, 4] * (count // 2)
-        assert loop["tones_hz"] == [5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6]
-        assert loop["tone_amplitude_v"] == 1e-3
-        periods = (loop["window_stop"] - loop["window_start"]) / 200e-9
-        assert periods == pytest.approx(round(periods)) and round(periods) >= 1
-        assert loop["window_stop"] == pytest.approx(loop["t_stop"])
-        assert loop["window_start"] >= first * loop["tclk"]
+    assert power["valid"] == [0] * first + [1] * 68
 
 
-def test_pd_holds_en_low():
-    for range_name, count in (("fast", 400), ("slow", 100)):
+def test_pd_sequence():
+    for range_name in ("fast", "slow"):
         pattern = build("pd", range_name, COUNTS)
-        assert pattern["n_clocks"] == count and set(pattern["codes"]) == {0}
-        times, levels = pwl_points(spice_text(pattern), "ven")
-        assert not levels.any()
+        assert set(pattern["codes"]) == set(pattern["valid"]) == {0}
+        text = spice_text(pattern)
+        times, levels = pwl_points(text, "ven")
+        en = lambda t: np.interp(t, times, levels)
+        assert en(pattern["t_first"]) == 0 and en(pattern["t_wake"] + 1e-9) == 1
+        assert en(pattern["t_clock_stop"]) == 1 and en(pattern["t_en_fall"] + 1e-9) == 0
+        times, levels = pwl_points(text, "vclkgate")
+        assert np.interp(pattern["t_clock_stop"] - 1e-12, times, levels) == 1
+        assert np.interp(pattern["t_clock_stop"] + 1e-9, times, levels) == 0
+        assert pattern["t_first"] - 50e-9 >= 20e-9 and pattern["t_stop"] - 50e-9 >= pattern["t_en_fall"] + 40e-9
 
 
 def test_files_written(tmp_path):
     written = write_all(tmp_path, COUNTS)
-    assert len(written) == 30
+    assert len(written) == 25
     for bench in patterns.BENCHES:
         for range_name in ("fast", "slow"):
             spice = (tmp_path / f"{bench}_{range_name}.spice").read_text()
@@ -204,7 +208,11 @@ def test_files_written(tmp_path):
             loaded = json.loads(data)
             assert loaded["bench"] == bench and loaded["range"] == range_name
             assert re.search(r"^\.param t_stop=\d+p$", spice, flags=re.M)
-            for name in ("vcode2 code2 0 pwl(", "vcode1 code1 0 pwl(", "vcode0 code0 0 pwl(", "ven ensrc 0 pwl("):
+            if bench in patterns.CORE_BENCHES:
+                names = ("vgpp4 gpp4src 0 pwl(", "vrcmsrc rcmsrc 0 pwl(", "vrdmsrc rdmsrc 0 pwl(")
+            else:
+                names = ("vcode2 code2 0 pwl(", "vcode0 code0 0 pwl(", "ven ensrc 0 pwl(", "vvalid validsrc 0 pwl(")
+            for name in names:
                 assert name in spice
             assert loaded == json.loads(json_text(build(bench, range_name, COUNTS)))
 

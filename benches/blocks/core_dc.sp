@@ -1,18 +1,13 @@
 core_dc: static codes, outputs swept 0.40 to 0.80 V
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 range=1 stuck=0
-.include sg13g2_stdcell.spice
+.param fast=1 stuck=0
+.param vsup={vdd}
 .include ../../spice/rs_bias.spice
 .include ../../spice/rs_core.spice
-.options method=gear reltol=1e-4
 
 vdd vdd 0 {vsup}
 vpd pd 0 0
 vch charge 0 {stuck*vsup}
-vfast fast 0 {range*vsup}
+vfast fast 0 {fast*vsup}
 
 * reference through a kit pmos mirror
 iref0 sd 0 50u
@@ -21,7 +16,7 @@ xm2 irefm sd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 vmref irefm iref 0
 
 xbias vdd 0 iref pd charge fast vbp vcp vbn vcn vbc rs_bias
-xcore vdd 0 vbp vcp vbn vcn vbn 0 gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
+xcore vdd 0 vbp vcp vbn vcn vbn 0 charge fast gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
 
 * static full-swing gate drive, 10 ohm to the selected rail
 .subckt gate g on off

@@ -1,19 +1,14 @@
 core_toggle: code 3 and 4 alternate with 30 ps full-swing gate edges and 6 ns holds, outputs held apart by 0.3 V
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 range=1
+.param fast=1
+.param vsup={vdd}
 .csparam vsup={vsup}
-.include sg13g2_stdcell.spice
 .include ../../spice/rs_bias.spice
 .include ../../spice/rs_core.spice
-.options method=gear reltol=1e-4
 
 vdd vdd 0 {vsup}
 vpd pd 0 0
 vch charge 0 0
-vfast fast 0 {range*vsup}
+vfast fast 0 {fast*vsup}
 
 * reference through a kit pmos mirror
 iref0 sd 0 50u
@@ -21,7 +16,7 @@ xm1 sd sd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xm2 iref sd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 
 xbias vdd 0 iref pd charge fast vbp vcp vbn vcn vbc rs_bias
-xcore vdd 0 vbp vcp vbn vcn vbn 0 gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
+xcore vdd 0 vbp vcp vbn vcn vbn 0 charge fast gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 p n rs_core
 
 * gate drive, ideal edges through 200 ohm
 * s4 high is code 4 (bit 4 set), low is code 3; every bit toggles at each edge
