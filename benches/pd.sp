@@ -11,13 +11,13 @@ Rudder-Slope power-down current: en low with the clock running, then a wake cut 
 .csparam t_stop={t_stop}
 .csparam t_last_start={t_stop-50n}
 
+* the clock runs only from t_clock_on to t_clock_stop, so the settling stretches take long steps
 vsup vdd 0 pwl(0 0 20n {vdd})
-vclk clkraw 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
-bclk clksrc 0 v=v(clkraw)*v(clkgate)/{vdd}
+vclk clksrc 0 pulse(0 {vdd} {t_clock_on+tclk/2} 30p 30p {tclk/2-30p} {tclk} {clock_pulses})
 vvcm vcmsrc 0 0.6
 xsys vdd clksrc code2 code1 code0 validsrc ensrc vcmsrc ready outp outn bench_system
 
-.tran 10p {t_stop} 0 {tclk/5}
+.tran 5n {t_stop} 0 20n
 
 * each phase over its last 50 ns; the second counts only if the wake had begun when the clock stopped
 .control

@@ -68,6 +68,10 @@ Ports
      - in
      - CMOS
      - slope code, sampled on the rising clock edge
+   * - valid
+     - in
+     - CMOS
+     - code valid, sampled with d
    * - fast
      - in
      - CMOS
@@ -83,20 +87,35 @@ Ports
    * - ready
      - out
      - CMOS
-     - codes are honoured from the next clock
+     - slope and common mode settled
    * - outp, outn
      - out
      - 0.45 to 0.75 V
      - integrating outputs, loaded by the next stage
 
+Code timing
+-----------
+
+d[2:0] and valid are sampled together on the rising clock edge. They are expected to change at
+the falling edge and must hold until the retiming latch has closed, about 220 ps after the rising
+edge at tt and 340 ps at ss_cold (``driver.sp``). The switch gates move a fixed latency after the
+edge (155 to 213 ps at ff_hot and tt, ``driver.sp``).
+
+The first honoured code is the one presented with valid high on the first rising edge after
+ready has risen. Until then every quad is neutral and the outputs are equalized, and both return
+on the edge at which valid is sampled low, so a burst ends with equalized outputs and the next
+burst starts from zero differential. A code presented with valid low is never honoured.
+
 Wake-up and power-down
 ----------------------
 
-en enables the clock buffer through a latch-based clock gate, so a running clock draws no current
-while en is low. After en rises, two clocks synchronize it and a divide-by-4 starts the sequencer
-tick. The sequencer latches fast, powers the bias up with its fast-charge path (CHARGE), releases
-the common-mode loop while every quad stays neutral (SETTLE), and then raises ready. reset_dm and
-neutral drop on one clock edge, together with the first honoured code.
+en enables the clock through a latch that opens only while the clock is low, so a running clock
+reaches three gates while en is low. After en rises, two flops synchronize it and a divide-by-4
+starts the sequencer tick (2 ns fast, 8 ns slow). The sequencer latches fast and powers the bias
+up with its fast-charge path (CHARGE). The cascode gate lines are lifted capacitively and preset,
+so the array turns on inside CHARGE. SETTLE releases the common-mode loop while every quad stays
+neutral and alternates its P select each clock, so that every switch path carries current before
+ready. ready rises at the end of SETTLE.
 
 .. list-table::
    :header-rows: 1
@@ -108,17 +127,49 @@ neutral drop on one clock edge, together with the first honoured code.
      - until en is synchronized, plus one tick
      - everything off, range latched
    * - CHARGE
-     - 60 / 15 ticks (120 ns)
+     - 40 / 10 ticks (80 ns)
      - bias and gate lines charge, outputs held at mid-supply, quads neutral
    * - SETTLE
-     - 125 / 60 ticks (250 / 480 ns)
-     - common-mode loop settles onto vcm, outputs equalized, quads neutral
+     - 32 / 8 ticks (64 ns)
+     - common-mode loop settles onto vcm, outputs equalized, quads neutral and alternating
    * - RUN
      - until en falls
-     - codes honoured, ready high
+     - ready high, codes honoured while valid is high
 
-The first honoured code is that of clock N0 = n_en + 4 + 4 (1 + CHARGE + SETTLE), counted in
-clocks from the clock in whose low phase en rises.
+The wake budget, from en to the first honoured edge, is counted in whole clocks and ticks. The
+synchronizer and the divider's first count take four clocks, and one tick arms the sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Fast range
+     - Slow range
+   * - synchronizer and first tick
+     - 2 ns
+     - 8 ns
+   * - arming tick
+     - 2 ns
+     - 8 ns
+   * - CHARGE
+     - 80 ns
+     - 80 ns
+   * - SETTLE
+     - 64 ns
+     - 64 ns
+   * - en to the first honoured edge
+     - 148 ns
+     - 160 ns
+   * - margin to the 200 ns limit
+     - 52 ns
+     - 40 ns
+
+Measured in ``wake.sp`` (bias, core and common-mode loop with the sequencer's timing from
+sources, schematic), every gate line reaches the level that holds the slope within 0.3% 100 to
+199 ns after pd falls, and at tt, ss_cold and ff_hot in both ranges the alternation's slope is
+within 1% 145 to 156 ns after en, and the common mode stays within 3 mV of its final value from
+111 to 189 ns after en. The whole-circuit figure, which includes the driver, is in the table
+below.
 
 Usage rules
 -----------
@@ -127,46 +178,86 @@ Usage rules
   takes effect at the next wake.
 - A clock that stops while en is high is a usage error: the held code integrates into a rail
   until en falls. en low still powers the DAC down without a clock.
-- The first code must be presented for the first clock after ready. The DAC has no code-valid
-  input yet, so a late first code integrates whatever d holds (see the design review, finding 13).
+- valid must stay low until the user's first code, and d and valid must hold through the
+  retiming latch as given under code timing.
+
+Unit matching
+-------------
+
+Every source and sink unit was simulated with its switch and cascode at 20 mismatch samples at
+tt (``matching.sp``, ``make matching``, schematic). The spread of a unit about its sample's mean,
+and the encoder's SNDR under the fixed test with the measured bit weights alone, are given
+below. The fast range meets the locked 42 dB with 4 dB left for every other error, so the array
+keeps its size. The slow range does not meet the 47 dB stretch on matching alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Source sigma
+     - Sink sigma
+     - Pair (Ip + In)/2 sigma
+     - SNDR median
+     - SNDR worst of 20
+   * - fast
+     - 0.17%
+     - 0.23%
+     - 0.132%
+     - 49.1 dB
+     - 46.4 dB
+   * - slow
+     - 0.27%
+     - 0.36%
+     - 0.206%
+     - 48.3 dB
+     - 42.1 dB
 
 Figures
 -------
 
-Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-``signoff run signoff/rudder_slope.toml`` at commit b77a60f; the table is signoff's own
-``spec/table.md`` of that run. Where lists the corner, range and mismatch sample of the worst value.
-Rows that are missed or not measured stand in ``signoff/pending`` with their reasons; the model,
-agreement, logic and flow rows are not built yet. The whole-circuit benches (burst, power, pd) did
-not give figures in that run and now stand in ``benches/whole.toml``.
+Every figure below comes from the schematic (kit devices, estimated wire loads). Run A is
+``signoff run signoff/rudder_slope.toml`` at commit b29e855, whose common-mode loop still
+precharged the outputs to mid-supply. Run B is ``signoff sim signoff/rudder_slope.toml BENCH
+--samples 0`` on the present circuits, with the precharge to vcm. tt gives the typical corner in
+each range, and Worst and Where the worst value over the corners (and samples) that the row
+names. Every row that is missed or not built stands in ``signoff/pending`` with its reason.
 
 ::
 
-   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-   |---|---|---|---|---|---|---|---|
-   | Slope INL across the output window, with mismatch, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
-   | Slope INL across the output window, every corner, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
-   | Up/down slope mismatch, both ranges | at most 2 |  | % |  |  |  | not measured |
-   | Output common-mode excursion over a 200-clock random pattern | at most 20 | 357.25 | mV | ss_cold fast=0 | 13.243 | 357.25 | missed on the schematic |
-   | Wake-up from power-down to 1% slope and settled common mode (start-up from zero) | at most 200 |  | ns |  |  |  | not measured |
-   | Power-down current at 85 C, clock running | at most 1 |  | uA |  |  |  | not measured |
-   | Supply current, fast range, full activity | at most 4.5 |  | mA |  |  |  | not measured |
-   | Whole circuit, fast range, 200-clock noise-shaped burst: error against the ideal integral of its code | at most 1 |  | % |  |  |  | not measured |
-   | Whole circuit, 200-clock noise-shaped burst after wake-up: error against the ideal integral of its code, both ranges | at most 2 |  | % |  |  |  | not measured |
-   | Common-mode loop phase margin, both ranges | at least 45 | -30.088 | deg | ff_hot fast=0 | -30.088 | 47.356 | missed on the schematic |
-   | Model SNDR, 8x oversampling, fast range | at least 42 |  | dB |  |  |  | not measured |
-   | Model SNDR, 8x oversampling, fast range, untrimmed, with mismatch | at least 42 |  | dB |  |  |  | not measured |
-   | Model SNDR, 8x oversampling, slow range | at least 47 |  | dB |  |  |  | not measured (stretch) |
-   | Model SNDR with ideal slopes, within 1 dB of 6.02N + 15.05r - 11.1 dB | at least 51.1, at most 53.1 |  | dB |  |  |  | not measured |
-   | Model against transistors on a 200-clock waveform, fast range | at most 2 |  | % |  |  |  | not measured |
-   | Sequencer self-checking bench against its reference model: failures | at most 0 |  |  |  |  |  | not measured |
-   | Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-   | Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-   | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-   | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+   | Row | Limit | tt | Worst | Where | Run | Status |
+   |---|---|---|---|---|---|---|
+   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.114 (fast), 0.147 (slow) | 0.147 | tt slow | A | missed |
+   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 (fast), 0.094 (slow) | 0.295; no value at ss_cold fast | ss_cold slow | B | missed |
+   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 (fast), 1.00 (slow) | 1.96; no value at ss_cold fast | ff_hot fast | B | missed |
+   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 (fast), 2.1 (slow) | 9.4 | tt fast | B | met |
+   | wake_time: wake from power-down | at most 200 ns | no value (slow) | 563 | ss_cold slow | A | missed |
+   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | B | missed |
+   | supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | A | met |
+   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.50 | 2.50 | tt fast | A | missed |
+   | function: burst after wake, tracking error | at most 2 % | 14.5 (slow) | 22.9; no value at ss_cold fast | ff_hot slow | A | missed |
+   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 (fast), 60.2 (slow) | 53.4 | ff_hot fast | B | met |
+   | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | | not built |
+   | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | not built |
+   | model_sndr_slow (stretch) | at least 47 dB | | | | | not built |
+
+The block testbenches at the crossed corners (ss at 1.32 V and ff at 1.08 V, at -20 and 85 C,
+with resistors and capacitors at the opposite extreme to the transistors) gave the following,
+on the circuits of run A. The driver met 2 GHz at all four (200 to 219 ps clock to gate, at
+least 220 ps left), but leaked 2.1 uA at ff, 1.08 V and 85 C. The common-mode loop kept 53.5 to
+64.0 degrees in both ranges. The unit currents stayed within 53.9 to 56.3 uA with P and N within
+1.4%. The slow-range wake at ff with 1.08 V reached 1% slope only 212 to 218 ns after pd fell
+(vbn settles at 159 to 207 ns), which is listed in ``signoff/pending``.
 
 .. figure:: inl_tt_fast.png
 
-   Outputs of the linearity bench at tt in the fast range (schematic, the sign-off run named
-   above): precharge during CHARGE, common-mode settling during SETTLE, then each code held
-   while the outputs cross the window. Written by ``python3 -m model.plot``.
+   Outputs of the linearity testbench at tt in the fast range (schematic, ``signoff sim`` of
+   inl on the circuits of run A with the precharge of that time): the settled start, the
+   alternation, then each code held while the outputs cross the window. Written by
+   ``python3 -m model.plot``.
+
+.. figure:: burst_tt_slow.png
+
+   The burst at tt in the slow range (schematic, run A): wake from a supply ramp, ready, the
+   alternation and the 200-clock sine.
+   The differential drift that costs the tracking error is visible as outp rising against
+   outn. Written by ``python3 -m model.plot``.

@@ -155,6 +155,49 @@ Clock gate from a two-input NAND
    because the NAND's series NMOS could not drive the inverter's input. Sized transistors bring
    it to 72 ps at tt.
 
+Sense-amplifier flip-flop with SR latches
+   The first hand-written retiming stage did not precharge within the 250 ps low phase at
+   ss_cold, and its second latch output came 60 to 90 ps after the first, so the gates were late
+   or never switched (``driver.sp``, ss_cold fast). It was replaced by pass-gate latches.
+
+Pass-gate code and toggle multiplexers
+   Every code edge coupled into the neutral select lines (0.25 to 0.5 V, one line above the
+   supply), so the toggle fought the code. Static and-or-invert gates now choose the code or the
+   toggle.
+
+Master-slave gate flip-flops
+   An FO4 inverter takes about 70 ps at tt in this kit. The code arrives at the falling edge, and
+   at ss_cold it could not pass a master and two inverters within half a period. The gates are
+   now retimed by one latch that a short en-gated pulse opens at the rising edge.
+
+Clock pin loaded by the pass gates
+   With the pass gates on clk itself, the pin carried about 200 fF and its falling edge took
+   about 200 ps through the 200 ohm source. Those loads moved onto buffered pulse lines.
+
+Clock devices next to held outputs
+   With en low, a gated NAND or NOR whose clock device sat next to its output dipped 0.33 V on
+   every edge. Clock devices now sit at the rail side of each stack. The pumping that remains
+   still gives 2.6 uA at ff_hot with the clock running (``driver.sp``), see ``signoff/pending``.
+
+Latch pulse too slow at ss_cold, 2 GHz
+   The pulse starts about 157 ps after the clock edge and ends about 110 ps after the falling
+   edge, while the next code reaches the latch 150 to 200 ps after the falling edge, so at
+   ss_cold and 2 GHz the latch cannot both finish its write and close in time (``driver.sp``).
+   The driver works at 500 MHz at every corner and at 2 GHz at tt and ff_hot. Still open.
+
+Second driver round at ss_cold, 2 GHz
+   A retiming latch open while the clock is low, with clocked gate drivers and no pulse, met the
+   delay at ss_cold 2 GHz (350 ps) but failed 50 checks there: in neutral the toggle path arrived
+   too late, so the P and N pairs sometimes took different toggle values, and the falling P gate
+   had a slow tail. It also drew 3.5 mA at tt. It was not adopted. Buffering the latch node,
+   shortening the pulse chain and scaling the toggle flop's master gate each fixed one failure on
+   the way (``driver.sp``, ss_cold fast).
+
+Longer channels do not cut NMOS leakage
+   At ff and 85 C an off sg13_lv_nmos leaks 1.9 nA per um at l = 0.13 um, 8.4 nA at 0.26 um and
+   13 nA at 0.5 um, while a PMOS falls from 4.3 to 0.33 nA per um. Long channels help the
+   power-down current only on the PMOS side.
+
 Common-mode loop
 ----------------
 
@@ -201,6 +244,36 @@ Kick from switching the driver's gate
    overshot by 30 mV at ss_cold fast. The driver is now switched at its source, and the node is
    held at the mirror level through a transmission gate.
 
+Precharge at mid-supply
+   The switched 300 ohm divider held both outputs at vdd/2 during CHARGE, 60 to 75 mV off vcm at
+   ss_cold and ff_hot, and only the trim legs could pull the common mode back. At ss_cold it was
+   still 90 to 115 mV off 280 ns after pd fell (``wake.sp``), and cmrand read 53 to 62 mV of
+   excursion there. A mirror OTA now precharges both outputs to vcm itself, sensing their mean,
+   and every corner and range is inside 3 mV of its final value 111 to 189 ns after en; cmrand
+   reads at most 9.4 mV.
+
+Two-stage precharge follower
+   A follower with switched Miller capacitors left the outputs near 0 V until 95 ns at ss_cold
+   slow, because its pull-up gate slewed 0.5 V through 2 pF on a tail that starts only when vbc
+   comes up, about 40 ns into CHARGE. The precharge is a single mirror stage whose load is its
+   compensation, with a resistor tail.
+
+Integrator lagging its preset
+   Through the series resistor the Miller capacitor lags vbn by 75 to 135 ns, and vtrim ended
+   CHARGE up to 99 mV below vbn. The resistor chain is now shorted during reset_cm and the second
+   stage runs as a diode, so vtrim ends CHARGE within 2 mV of vbn (4 to 10 mV at ss_cold fast,
+   where vbn is still rising).
+
+vcm kicked at the precharge turn-off
+   The precharge's input gate threw the tail's step into vcm (143 mV) and, through the reference
+   switch, into the held reference (14 mV) at ss_cold slow. A switch on that input now opens
+   first.
+
+Sense and reference switches sized up
+   Eight-fold sense and reference switches injected enough charge at the reset_dm release to
+   leave a -17 mV final offset at ff_hot fast, and a two-fold size helped ss_cold slow but hurt
+   the fast range. The small switches stay.
+
 Testbenches
 -----------
 
@@ -220,6 +293,26 @@ Whole circuit at 2 GHz
    Range selection by ``.if (fast == 1)`` took the slow branch for ``fast=1.0`` written after it,
    so the pattern files now carry both ranges and select with behavioural sources on
    ``{fast} > 0.5``.
+
+Reference kick read as excursion
+   The cmrand testbench first compared the outputs with the vcm pin. At the reset_dm release the
+   reference switch kicks that pin by about 100 mV for 0.3 ns behind its 20 kohm source, and the
+   excursion read 96 to 103 mV at tt while the outputs moved 12 mV. The testbench now compares
+   the common mode with the reference at the source, which is the system's vcm.
+
+Whole circuit at 2 GHz after the driver rebuild
+   With 572 MOS the burst deck still costs about 4 CPU-s per simulated ns at tt in the fast range
+   and about 7 during the wake, where every gate alternates while the bias lines charge (a 60 ns
+   and a 120 ns cut of the deck took 245 and 664 CPU-s). The fast burst did not finish within 30
+   minutes at tt, so the burst and power benches may run for 75 and 60 minutes.
+
+Differential drift in the burst
+   In the slow-range burst at tt the alternation's up steps (65.7 mV) were larger than its down
+   steps (63.6 mV), so the differential output walked about 1 mV per clock, and about 0.4 mV per
+   clock during the sine (``burst.sp``). That ramp alone made the tracking error 14.5%, against
+   0.8% with it removed, and no clock met the wake's 1% step rule. The core testbench with
+   kit-inverter gates shows a smaller drift of the other sign in the fast range (51.5 against
+   54.0 mV), so the driver's gate timing is the suspect. Still open.
 
 Measurements
 ------------

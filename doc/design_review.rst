@@ -90,8 +90,9 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - An AC loop-gain bench has no DC operating point, because every code has a net slope and
        the divider is open at DC.
      - serious
-     - The phase margin is measured in transient after wake, by injection on the loop's
-       reference around crossover.
+     - First measured in transient; finding 23 replaced that with an AC loop gain whose bench
+       gives the outputs a differential DC path (a resistor between them) and leaves the common
+       mode to the loop.
      - cm_loop_phase_margin (cmloop)
    * - 10
      - A clock that stops while awake leaves en unsampled. The DAC cannot power down, draws
@@ -117,18 +118,20 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
        the first real code, and codes 3 and 4 drift by a unit each clock. The same happens
        between the last code and en falling.
      - serious
-     - Not fixed yet. A code-valid input retimed with d, which holds neutral and reset_dm until
-       the first valid code and returns to neutral when valid falls, is planned. Until then the
-       datasheet requires the first code at the first clock after ready.
-     - open (signoff/pending, code_valid_input)
+     - The code-valid input valid is resolved with d at every edge. Neutral and reset_dm hold
+       until the first code presented with valid high after ready, and return when valid falls.
+     - ``driver.sp`` (valid checks); burst (honoured clock against ready and valid)
    * - 14
      - Unit matching is budgeted at the median. With a sigma of 0.4% the median sample already
        spends the whole circuit budget, and the worst of 20 samples has about 7 dB more weight
        error, so model_sndr_mismatch would miss 42 dB.
      - serious
-     - Not fixed yet. About 0.18% per unit is needed, about five times the source area, with
-       larger gate lines and a longer wake.
-     - open (signoff/pending, unit_matching_budget); model_sndr_mismatch when the model exists
+     - Settled by measurement: over 20 mismatch samples at tt the pair (Ip + In)/2 spreads by
+       0.132% per unit in the fast range, and the encoder's SNDR with those weights alone is at
+       worst 46.4 dB (median 49.1 dB), so the array keeps its size for the locked fast-range row.
+       The slow range spreads by 0.206% and gives 42.1 dB at worst, short of the 47 dB stretch.
+     - ``matching.sp`` with ``model/matching.py`` (``make matching``); model_sndr_mismatch when
+       the model exists
    * - 15
      - vcm is a high-impedance input, but the reset switches used it to charge the 4 pF loads
        and to absorb the array's P/N imbalance, which a 20 kohm source cannot do.
@@ -160,4 +163,185 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - fast is latched only in OFF, on the tick after the release. A change while awake waits
        for the next wake, and the clock must run at the matching rate before en rises.
      - tb_rs_sequencer (fast change ignored while awake, range change through OFF)
-@@ROWS@@
+   * - 19
+     - The whole circuit held 1111 MOS, 794 of them in rs_driver (kit flip-flops with reset and xor cells).
+       60 ns of the burst deck at tt fast took 343 CPU-s, 25,835 Newton iterations at 11 ms each, so
+       burst, power and pd could not run at the corners within 30 minutes.
+     - fatal
+     - rs_driver is hand-written without kit cells: en-gated pulsed latches retime the twelve switch gates,
+       and six two-phase flops of 9 MOS make the synchronizer, divider and request pipeline. The
+       whole circuit holds 572 MOS (rs_driver 264). The burst still costs about 4 CPU-s per
+       simulated ns, and 7 during the wake, so the 15 CPU-min budget of the burst is not met
+       (signoff/pending).
+     - MOS count in the closing note; CPU of burst, power and pd in the sign-off run
+   * - 20
+     - The kit flip-flops take 300 to 330 ps from clock to output at ss_cold, so the driver failed 2 GHz
+       there.
+     - fatal
+     - Not fixed yet. The pulsed-latch driver works at tt and ff_hot at 2 GHz (212 and 155 ps clock to
+       gate) and at every corner at 500 MHz, but at ss_cold 2 GHz its latch pulse cannot both finish
+       the write and close before the next code arrives.
+     - ``driver.sp`` at ss_cold, fast range; function at ss_cold (signoff/pending)
+   * - 21
+     - The four regulated cascode lines slewed at 2.9 mV/ns and arrived 220 to 330 ns after pd fell, after
+       the helpers had let go. The array's turn-on then kicked vbp and vbn, and the unit replica
+       diodes recovered with 49 to 76 ns in the slow range.
+     - fatal
+     - Most of each line's decoupling hangs on a node that pd lifts at wake, and each line is preset to vcp
+       or vcn during CHARGE, so the array turns on and kicks vbp and vbn while the helpers still
+       hold them. The replicas are four units in both ranges (10 to 20 ns), the helpers come from
+       their own gate node within 1% of current, and CHARGE and SETTLE are 80 and 64 ns.
+     - ``wake.sp`` at every corner and range (lines within 0.3% of current 100 to 199 ns after pd falls);
+       wake_time
+   * - 22
+     - At ff_hot slow the trim line needs 0.256 V, where the one-stage amplifier was in triode (DC gain 17
+       to 19), and the common mode sat 97 mV below vcm. The AC loop gain gave 37 degrees at ff_hot
+       fast, and the slow range crossed over at or below its zero.
+     - fatal
+     - A two-stage amplifier drives the trim line from 0.15 V to vdd - 0.15 V with about 49 dB of gain and
+       86 to 109 dB of DC loop gain. A Miller capacitor in series with a range-switched resistor (15
+       and 27 kohm) gives the PI zero near 2 MHz, below a crossover of 9 to 18 MHz in both ranges.
+     - cm_loop_phase_margin (cmloop, 53.5 to 60.6 degrees at every corner and range)
+   * - 23
+     - The transient cmloop bench read -30.1 degrees at ff_hot slow because its operating point drifted:
+       the tone amplitudes fell as 1/f.
+     - serious
+     - cmloop is an AC loop gain at a settled operating point, with Middlebrook double injection at the
+       trim line and a 100 ohm resistor between the outputs, which carries the code's net current
+       and no common-mode current.
+     - cm_loop_phase_margin (cmloop)
+   * - 24
+     - Neutral parked every current on outn for about 400 ns, so the first up-ramp on outp ran 3% slow
+       while its cascode line recovered, and the inl lead-in was one clock short, so code 7 started
+       inside the turnaround.
+     - serious
+     - While neutral, the P select of every quad alternates each clock and the N pair draws from the output
+       that the P pair feeds, so every switch path carries current before ready. The inl pattern
+       plays 16 honoured alternation clocks before its lead-in, which runs one clock past the low
+       turning level.
+     - slope_inl, slope_inl_corners, updown_mismatch (inl); test_patterns (test_inl_segments)
+   * - 25
+     - ``make check`` failed on a fresh machine (no pytest), and the main job ran longer than 30 minutes.
+     - serious
+     - The Makefile installs its Python packages and Icarus itself, with no use of HOME. The main job runs
+       the burst alone, at tt in the fast range; at 4 CPU-s per simulated ns it still takes about 20
+       minutes, over the 15-minute aim.
+     - .ci/run on a clean clone with an empty HOME
+   * - 26
+     - CI took 1925 s on 8 cores with only three benches, and every inl run simulated a 400 ns wake first.
+     - serious
+     - The inl and cmrand benches start from the operating point of the reset state with the bias up,
+       release the common-mode loop at once and run the sequencer's SETTLE time before ready (about
+       50 CPU-s per inl run). .ci/run prints the CPU of its children.
+     - CI log (CPU sum and longest run in the closing note)
+   * - 27
+     - The driver benches were three 285-line copies that differed only in their corner lines, and so were
+       other block decks.
+     - minor
+     - One deck per block bench (driver, wake, matching, toggle, core_dc), cornered by ``signoff sim
+       benches/blocks/blocks.toml BENCH --corner``.
+     - the block decks themselves
+   * - 28
+     - The side configuration's burst found ready 0.3 ns after the edge that the pattern expected and
+       stopped. The circuit honoured its first code one clock off the pattern, so the burst ran 0.1
+       V off centre. The power deck ran its transient twice and read a dropped vector.
+     - fatal
+     - The code-valid input defines the first honoured code at the pins: the code presented with valid high
+       on the first rising edge after ready. The burst measure finds that clock from ready and valid
+       and checks that the output first steps there. Every deck runs its analysis once from its
+       control block and prints only what its measures found.
+     - test_measure (test_honoured_clock_follows_ready_and_valid,
+       test_output_moving_before_its_clock_fails); burst; power
+   * - 29
+     - The precharge divider was taken to stay on in OFF, which would draw about 275 uA.
+     - fatal as reported
+     - No change: the divider is switched by reset_cm and not pd, so it is off in OFF. The precharge draws
+       1 mA during CHARGE only.
+     - pd_current (pd)
+   * - 30
+     - A kit latch whose gate is buffered inside burns 27 uA at ff_hot with the clock running and en low.
+     - serious
+     - The driver uses no kit latch, and with en low the clock reaches three gates only. Charge pumping
+       through those clock inputs still gives 2.6 uA at ff_hot, and the whole DAC reads 4.1 uA with
+       the clock running (1.9 uA stopped).
+     - ``driver.sp`` (leak_ua); pd_current (signoff/pending)
+   * - 31
+     - With valid retimed by the same edge as d, the first code presented with valid is lost and the code
+       after valid falls is honoured.
+     - serious
+     - valid is resolved with d before the retiming latch, and reset_dm is one flop on reset_dm_req or not
+       valid, so it changes on the same edge as the gates.
+     - ``driver.sp`` (valid checks at every edge); burst (honoured clock against ready and valid)
+   * - 32
+     - During reset_cm the sense node sits at vdd/2 against vcm, so an amplifier with integral action winds
+       its output to a rail before SETTLE.
+     - serious
+     - The second stage is cut at both sources during reset_cm, vtrim is held at vbn, and the first-stage
+       output is held at the mirror level, so the Miller capacitor keeps its RUN voltage. The
+       precharge still starts 60 to 75 mV off vcm at ss_cold and ff_hot, which the loop corrects
+       only on its integral tail.
+     - cm_excursion, wake_time (signoff/pending)
+   * - 33
+     - A driver of kit flip-flops cannot meet 250 MOS, and the whole circuit would pass 600.
+     - serious
+     - Hand-written flops and latches: rs_driver 264, whole circuit 572.
+     - MOS count in the closing note
+   * - 34
+     - At 600 MOS the fast burst costs about 18 CPU-min and the slow burst is not costed, so the six burst
+       runs alone spend most of the 180 CPU-min of the whole sign-off.
+     - serious
+     - Not met. Measured: about 4 CPU-s per simulated ns at tt fast and 7 during the wake; the CPU sum of
+       the sign-off run is in the closing note.
+     - CI log; signoff/pending (whole_circuit_cpu_time)
+   * - 35
+     - The trim legs sit in moderate inversion in the fast range, so their gm changes 2.4 times between the
+       ranges, not 4.
+     - minor
+     - The compensation resistor is switched by 1.8 (15 and 27 kohm), from the measured gm.
+     - cm_loop_phase_margin in both ranges
+   * - 36
+     - The output stacks have little headroom at ss_cold fast: the source side gets at most 0.24 V at an
+       output of 0.75 V.
+     - minor
+     - No change: the regulated cascode lines set the switch nodes, and the slope is measured across the
+       window at every corner.
+     - slope_inl_corners and updown_mismatch at ss_cold (inl)
+   * - 37
+     - valid falling returns reset_dm, so a gap in valid restarts the waveform from zero differential while
+       a user's encoder keeps its state.
+     - minor
+     - No change: valid marks a burst, and a burst is meant to end with equalized outputs. The datasheet
+       says so.
+     - ``driver.sp`` (valid checks)
+   * - 38
+     - A neutral state taken as d xor neutral on the N pair does not follow a P select that alternates.
+     - minor
+     - Both selects come from one source, the code or the toggle while neutral, with the N pair on the
+       output that the P pair feeds.
+     - ``driver.sp`` (neutral alternation checks)
+   * - 39
+     - A change of fast while in RUN would switch the bias currents fourfold with ready high.
+     - minor
+     - fast is latched in OFF only (finding 18).
+     - tb_rs_sequencer
+   * - 40
+     - A wake reference taken over the whole alternation can hide a slope that is still settling, and the
+       slow-range margin is about 20 ns, not 30.
+     - minor
+     - The reference step is the mean of the alternation's last eight clocks. The wake budget in the
+       datasheet is recomputed with whole ticks.
+     - burst (wake_ns)
+   * - 41
+     - The clock gate samples en asynchronously, so an en edge at a rising clock edge can give a runt
+       pulse.
+     - minor
+     - The gate latches en only while the clock is low, and every flop and latch is cleared while en is
+       low. A bench with en edges placed on clock edges is not written yet.
+     - ``driver.sp`` (en raised 225 ps before a rising edge)
+   * - 42
+     - The line loops cannot slew their lines within CHARGE, and their boosted tails would come from lines
+       that are still charging.
+     - minor
+     - The lines are lifted capacitively and preset during CHARGE instead of slewed by the loops (finding
+       21).
+     - ``wake.sp``

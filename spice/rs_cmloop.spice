@@ -4,7 +4,6 @@
 xinv_rcm rcm_b reset_cm vdd vss sg13g2_inv_1
 xinv_rdm rdm_b reset_dm vdd vss sg13g2_inv_1
 xnor_pre pre_on rcm_b pd vdd vss sg13g2_nor2_1
-xinv_pre pre_off pre_on vdd vss sg13g2_inv_1
 
 * sense divider
 xcsp outp sense cap_cmim w=12u l=12u    $ 216 fF per side
@@ -26,10 +25,13 @@ xmld1 mir mir vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 xmld2 a mir vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 
 * second stage, drives the trim line from rail to rail
-xmdrv vtrim a drv vdd sg13_lv_pmos w=30u l=0.25u ng=6   $ xmld1's density, 1.5 mS at 140 uA puts the trim line's pole above 100 MHz
-xmdrvsw drv reset_cm vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4   $ 5 mV at 140 uA
-xmsink vtrim vbc sink vss sg13_lv_nmos w=28u l=1u ng=14   $ 140 uA, a little under xmdrv's density match, so a sits at the mirror level
+* the sink is switched off only in power-down, because an unstacked sink leaks there at ff_hot
+xmdrv drvout a drv vdd sg13_lv_pmos w=30u l=0.25u ng=6   $ xmld1's density, 1.5 mS at 140 uA puts the trim line's pole above 100 MHz
+xmdrvsw drv pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4   $ 5 mV at 140 uA
+xmsink drvout vbc sink vss sg13_lv_nmos w=28u l=1u ng=14   $ 140 uA, a little under xmdrv's density match, so a sits at the mirror level
 xmsinksw sink rcm_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4   $ 5 mV at 140 uA
+xmsinkch sink pre_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4   $ matched to xmsinksw, so a presets at its run level
+xmdo drvout rcm_b vtrim vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * miller pi compensation, the resistor sets the proportional gain
 * the trim legs' gm is about twice as high in the fast range, so fast shorts part of the resistor
@@ -39,32 +41,54 @@ xmfast rz1 fast rz2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 xcc a rz2 cap_cmim w=58u l=58u   $ 5 pF, zero near 2 MHz fast, below crossover by a factor of 4 to 9
 
 * integrator preset during reset_cm
-* the second stage is cut at both sources and vtrim is tied to vbn, so the preset draws no current
-* from vbn, while a rests at the mirror level, where the second stage balances. the miller
-* capacitor then holds its run voltage at the release, and no gate is switched, because a
-* recharged gate kicks a through the resistor
-xmpa a rcm_b mir vdd sg13_lv_pmos w=4u l=0.13u   $ carries the first stage's imbalance, up to 40 uA
-xmpan a reset_cm mir vss sg13_lv_nmos w=4u l=0.13u   $ a sits near 0.45 V at ss_cold, below the pmos threshold
-xmpt vtrim reset_cm vbn vss sg13_lv_nmos w=2u l=0.13u
+* vtrim and the capacitor's lower plate are tied to vbn, which the bias's charge helper holds,
+* and the second stage is cut from vtrim and tied as a diode, so a sits where the stage balances
+* in run. the capacitor then leaves charge at its run voltage, and the first stage finds the
+* trim line at vbn with a balanced second stage
+xmpa a rcm_b drvout vdd sg13_lv_pmos w=4u l=0.13u
+xmpan a reset_cm drvout vss sg13_lv_nmos w=4u l=0.13u
+xmpt vtrim reset_cm vbn vss sg13_lv_nmos w=16u l=0.13u ng=4   $ the capacitor follows vbn's rise within 5 mV
+xmpz vtrim reset_cm rz2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * power-down, with reset_cm high as well
 xmofft vtrim pd vss vss sg13_lv_nmos w=1u l=0.13u
 
-* output precharge, on only while reset_cm holds the loads in charge
-* a stiff mid-supply divider takes the array's P/N imbalance while the gate lines settle, and
-* leaves vcm a pure gate load
-xmbtop btop pre_off vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4   $ 15 ohm against the 600 ohm leg
-xrbtop btop vcmb vss rppd w=2u l=4.5u   $ 600 ohm: Thevenin 300 ohm, 1 mA while charging
-xrbbot vcmb bbot vss rppd w=2u l=4.5u   $ matched to xrbtop
-xmbbot bbot pre_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2   $ 15 ohm
-xmbpark vcmb pre_off vss vss sg13_lv_nmos w=1u l=0.13u   $ parks the divider node low, so both reset switches stay off
-xwvcmb vcmb vss cparasitic c=15f
+* output precharge to vcm, on only while reset_cm holds the loads in charge
+* a mirror ota drives both outputs directly and senses their mean, so the array's P/N
+* imbalance while the gate lines settle is taken at vcm and not across a switch. its tail is
+* a resistor, because vbc comes up late in the slow range at ss_cold
+xmben bsrc pre_on vss vss sg13_lv_nmos w=4u l=0.13u
+xrbt btail bsrc vss rppd w=1u l=19u   $ 5 kohm, 40 uA at tt
+xmbin bgate bvcm btail vss sg13_lv_nmos w=16u l=1u ng=4
+xmbfp bmir outp btail vss sg13_lv_nmos w=8u l=1u ng=2   $ half of the sensing side
+xmbfn bmir outn btail vss sg13_lv_nmos w=8u l=1u ng=2
+xmbldg bgate bgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xmbldm bmir bmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xmbcopy bnd bmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xmbnd bnd bnd vss vss sg13_lv_nmos w=2u l=0.5u
 
-* reset switches
-xmrp_n outp reset_cm vcmb vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmrp_p outp rcm_b vcmb vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xmrn_n outn reset_cm vcmb vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmrn_p outn rcm_b vcmb vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* precharge output stage
+xmbupp outp bgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10   $ five times xmbldg, 100 uA at balance, 200 uA at most
+xmbupn outn bgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
+xmbdnp outp bnd vss vss sg13_lv_nmos w=10u l=0.5u ng=5   $ five times xmbnd
+xmbdnn outn bnd vss vss sg13_lv_nmos w=10u l=0.5u ng=5
+
+* vcm input through a switch
+* the input gate would throw its source's step at the turn-off into vcm, and through the
+* reference switch into ref, so the switch opens first, while the tail still runs
+xmbvcmn bvcm pre_on vcm vss sg13_lv_nmos w=1u l=0.13u
+xmbvcmp bvcm rcm_b vcm vdd sg13_lv_pmos w=2u l=0.13u   $ opens on the first edge
+
+* precharge off in run and power-down
+* both output gates are parked within a gate delay of the release, because either side
+* left on alone for a nanosecond moves the common mode by several mV
+xmbgcut bgate reset_cm vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmbnoff bnd rcm_b vss vss sg13_lv_nmos w=4u l=0.13u
+xmbgoff bgate pre_on vdd vdd sg13_lv_pmos w=1u l=0.13u   $ holds the gate in power-down
+xmbmoff bmir pre_on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpd outp pd vss vss sg13_lv_nmos w=1u l=0.13u   $ outn follows through the reset switch
+
+* reset switch across the outputs
 xmrd_n outp reset_dm outn vss sg13_lv_nmos w=6u l=0.13u ng=2
 xmrd_p outp rdm_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=2
 

@@ -184,16 +184,21 @@ def test_power_codes():
 def test_pd_sequence():
     for range_name in ("fast", "slow"):
         pattern = build("pd", range_name, COUNTS)
-        assert set(pattern["codes"]) == set(pattern["valid"]) == {0}
         text = spice_text(pattern)
         times, levels = pwl_points(text, "ven")
         en = lambda t: np.interp(t, times, levels)
         assert en(pattern["t_first"]) == 0 and en(pattern["t_wake"] + 1e-9) == 1
         assert en(pattern["t_clock_stop"]) == 1 and en(pattern["t_en_fall"] + 1e-9) == 0
-        times, levels = pwl_points(text, "vclkgate")
-        assert np.interp(pattern["t_clock_stop"] - 1e-12, times, levels) == 1
-        assert np.interp(pattern["t_clock_stop"] + 1e-9, times, levels) == 0
-        assert pattern["t_first"] - 50e-9 >= 20e-9 and pattern["t_stop"] - 50e-9 >= pattern["t_en_fall"] + 40e-9
+        for name in ("vcode2 code2 0 0", "vcode0 code0 0 0", "vvalid validsrc 0 0"):
+            assert name in text
+
+        # the clock covers the first window and the wake, and each phase settles 5 us first
+        tclk = pattern["tclk"]
+        assert pattern["t_clock_on"] <= pattern["t_first"] - 50e-9
+        end = pattern["t_clock_on"] + pattern["clock_pulses"] * tclk
+        assert end == pytest.approx(pattern["t_clock_stop"])
+        assert pattern["t_first"] - 50e-9 >= 4e-6
+        assert pattern["t_stop"] - 50e-9 >= pattern["t_en_fall"] + 4e-6
 
 
 def test_files_written(tmp_path):
@@ -210,6 +215,8 @@ def test_files_written(tmp_path):
             assert re.search(r"^\.param t_stop=\d+p$", spice, flags=re.M)
             if bench in patterns.CORE_BENCHES:
                 names = ("vgpp4 gpp4src 0 pwl(", "vrcmsrc rcmsrc 0 pwl(", "vrdmsrc rdmsrc 0 pwl(")
+            elif bench == "pd":
+                names = ("vcode2 code2 0 0", "vvalid validsrc 0 0", "ven ensrc 0 pwl(")
             else:
                 names = ("vcode2 code2 0 pwl(", "vcode0 code0 0 pwl(", "ven ensrc 0 pwl(", "vvalid validsrc 0 pwl(")
             for name in names:

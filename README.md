@@ -5,69 +5,67 @@ whose binary-weighted complementary current sources integrate a noise-shaped slo
 into the input capacitance of the next stage. Each clock, code k (offset binary) drives OUTP at
 (2k - 7) units and OUTN at the opposite, so the differential output is the running integral of the
 code. One unit is 57.1 uA at 2 GHz (fast range) or 14.3 uA at 500 MHz (slow range), which is
-7.14 mV per clock into 4 pF in both ranges. The DAC wakes from power-down within 200 ns, so the
-radio can be duty-cycled.
+7.14 mV per clock into 4 pF in both ranges. The DAC is meant to wake from power-down within
+200 ns, so the radio can be duty-cycled, and a code-valid input marks each burst.
 
 ```
  en ──┬──────────────────────────────┐
       │ async clear                  v
-clk ──┴─> [rs_driver: clock gate, en sync, /4, retiming, P and N gate drivers] ── 12 switch gates ─┐
-              │ tick, en_sync              ^ neutral, reset_dm requests                          v
-              v                            │                     [rs_core: rs_array 4:2:1 + 3 rs_quad] ─> outp, outn
+clk ──┴─> [rs_driver: clock gate, en sync, /4, pulsed retiming latches, P and N gate drivers] ── 12 switch gates ─┐
+              │ tick, en_sync        ^ neutral, reset_dm requests      ^ d[2:0], valid                            v
+              v                      │                                       [rs_core: rs_array 4:2:1 + 3 rs_quad] ─> outp, outn
         [rs_sequencer (RTL)] ─ pd_int, charge ─> [rs_bias] ─ gate and cascode lines ─>   ^ vtrim       │  4 pF
               │ reset_cm                                                                 │             │  per side
-              ├──────────────────────────────────────> [rs_cmloop: C divider, PI amplifier, vcm buffer] <─┘
+              ├──────────────────────────────────────> [rs_cmloop: C divider, two-stage PI amplifier] <─┘
               └─> ready                                                    ^ vcm
-d[2:0] ─> rs_driver        fast ─> rs_sequencer        iref ─> rs_bias
+fast ─> rs_sequencer        iref ─> rs_bias
 ```
 
 ## Results
 
-Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-`signoff run signoff/rudder_slope.toml` at commit b77a60f; the table is signoff's own
-`spec/table.md` of that run. Where lists the corner, range and mismatch sample of the worst value.
-Rows that are missed or not measured stand in `signoff/pending` with their reasons; the model,
-agreement, logic and flow rows are not built yet. In that run the configuration still held the
-whole-circuit benches (burst, power, pd); burst and power did not finish within 30 minutes of
-ngspice, and pd could not load the sequencer model twice, so they now stand in `benches/whole.toml`.
+Every figure below comes from the schematic (kit devices, estimated wire loads). Run A is
+`signoff run signoff/rudder_slope.toml` at commit b29e855, whose common-mode loop still
+precharged the outputs to mid-supply. Run B is `signoff sim signoff/rudder_slope.toml BENCH
+--samples 0` at the commit that adds this table, with the precharge to vcm. tt gives the typical
+corner in each range, and Worst and Where the worst value over the corners (and samples) that the
+row names. Every row that is missed or not built stands in `signoff/pending` with its reason, and
+CI prints that list.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Slope INL across the output window, with mismatch, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
-| Slope INL across the output window, every corner, both ranges | at most 0.1 |  | LSB |  |  |  | not measured |
-| Up/down slope mismatch, both ranges | at most 2 |  | % |  |  |  | not measured |
-| Output common-mode excursion over a 200-clock random pattern | at most 20 | 357.25 | mV | ss_cold fast=0 | 13.243 | 357.25 | missed on the schematic |
-| Wake-up from power-down to 1% slope and settled common mode (start-up from zero) | at most 200 |  | ns |  |  |  | not measured |
-| Power-down current at 85 C, clock running | at most 1 |  | uA |  |  |  | not measured |
-| Supply current, fast range, full activity | at most 4.5 |  | mA |  |  |  | not measured |
-| Whole circuit, fast range, 200-clock noise-shaped burst: error against the ideal integral of its code | at most 1 |  | % |  |  |  | not measured |
-| Whole circuit, 200-clock noise-shaped burst after wake-up: error against the ideal integral of its code, both ranges | at most 2 |  | % |  |  |  | not measured |
-| Common-mode loop phase margin, both ranges | at least 45 | -30.088 | deg | ff_hot fast=0 | -30.088 | 47.356 | missed on the schematic |
-| Model SNDR, 8x oversampling, fast range | at least 42 |  | dB |  |  |  | not measured |
-| Model SNDR, 8x oversampling, fast range, untrimmed, with mismatch | at least 42 |  | dB |  |  |  | not measured |
-| Model SNDR, 8x oversampling, slow range | at least 47 |  | dB |  |  |  | not measured (stretch) |
-| Model SNDR with ideal slopes, within 1 dB of 6.02N + 15.05r - 11.1 dB | at least 51.1, at most 53.1 |  | dB |  |  |  | not measured |
-| Model against transistors on a 200-clock waveform, fast range | at most 2 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench against its reference model: failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | tt | Worst | Where | Run | Status |
+|---|---|---|---|---|---|---|
+| slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.114 (fast), 0.147 (slow) | 0.147 | tt slow | A | missed |
+| slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 (fast), 0.094 (slow) | 0.295; no value at ss_cold fast | ss_cold slow | B | missed |
+| updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 (fast), 1.00 (slow) | 1.96; no value at ss_cold fast | ff_hot fast | B | missed |
+| cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 (fast), 2.1 (slow) | 9.4 | tt fast | B | met |
+| wake_time: wake from power-down | at most 200 ns | no value (slow) | 563 | ss_cold slow | A | missed |
+| pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | B | missed |
+| supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | A | met |
+| function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.50 | 2.50 | tt fast | A | missed |
+| function: burst after wake, tracking error | at most 2 % | 14.5 (slow) | 22.9; no value at ss_cold fast | ff_hot slow | A | missed |
+| cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 (fast), 60.2 (slow) | 53.4 | ff_hot fast | B | met |
+| model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | | not built |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | not built |
+| model_sndr_slow (stretch) | at least 47 dB | | | | | not built |
+
+The whole circuit holds 575 MOS (rs_driver 264, rs_bias 103, rs_core 130, rs_cmloop 50, the
+sequencer's output buffers 28).
 
 ## Use
 
 `make` runs the main job: the whole DAC at the typical corner in the fast range, wake from a supply
-ramp and a 200-clock noise-shaped burst, from `benches/whole.toml`. It prints the figures and
-writes `build/burst_tt.png`. At 2 GHz the whole circuit costs several seconds of CPU per simulated
-nanosecond, so this run takes more than 30 minutes; `make whole` runs every whole-circuit bench.
-`make check` runs the tests (pytest for the model and the measurements, and the sequencer's Icarus
-testbench). It is the test command that CI calls.
+ramp and a 200-clock noise-shaped burst. It prints the figures and writes `build/burst_tt.png`. At
+about 4 CPU-s per simulated nanosecond this run takes about 20 minutes. `make check` runs the
+tests (pytest for the model and the measurements, and the sequencer's Icarus testbench); it is
+the test command that CI calls. `make matching` simulates the unit currents over 20 mismatch
+samples in both ranges and gives the SNDR of the measured bit weights. Block testbenches run one
+at a time, for example `signoff sim benches/blocks/blocks.toml wake --corner ss_cold --at fast=0`.
 
-The project needs these tools on the path: ngspice with XSPICE and the Icarus shim (`ivlng`),
-Icarus Verilog, Python 3.11 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `make signoff` runs `signoff run` on the
-configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`, with its reason.
+Both commands install the Python packages (numpy, pytest, matplotlib) and Icarus Verilog when
+they are missing. The project also needs, on the path: ngspice with XSPICE and the Icarus shim
+(`ivlng`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `make
+signoff` runs `signoff run` on the configuration in `signoff/`. Only a last line of SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with
+its reason.
 
 ## Documents
 
