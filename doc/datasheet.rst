@@ -187,8 +187,8 @@ Unit matching
 Every source and sink unit was simulated with its switch and cascode at 20 mismatch samples at
 tt (``matching.sp``, ``make matching``, schematic). The spread of a unit about its sample's mean,
 and the encoder's SNDR under the fixed test with the measured bit weights alone, are given
-below. The fast range meets the locked 42 dB with 4 dB left for every other error, so the array
-keeps its size. The slow range does not meet the 47 dB stretch on matching alone.
+below. In the fast range the weight errors alone leave the worst sample 4.4 dB above the locked
+42 dB, so the array keeps its size. The slow range does not meet the 47 dB stretch on matching alone.
 
 .. list-table::
    :header-rows: 1
@@ -215,34 +215,33 @@ keeps its size. The slow range does not meet the 47 dB stretch on matching alone
 Figures
 -------
 
-Every figure below comes from the schematic (kit devices, estimated wire loads). Run A is
-``signoff run signoff/rudder_slope.toml`` at commit b29e855, whose common-mode loop still
-precharged the outputs to mid-supply. Run B is ``signoff sim signoff/rudder_slope.toml BENCH
---samples 0`` on the present circuits, with the precharge to vcm. tt gives the typical corner in
-each range, and Worst and Where the worst value over the corners (and samples) that the row
-names. Every row that is missed or not built stands in ``signoff/pending`` with its reason.
+Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
+``signoff run signoff/rudder_slope.toml`` at commit 4d570db. tt gives the typical corner in each
+range, and Worst and Where the worst value over the corners (and samples) that the row names.
+Every row that is missed or not built stands in ``signoff/pending`` with its reason.
 
 ::
 
-   | Row | Limit | tt | Worst | Where | Run | Status |
-   |---|---|---|---|---|---|---|
-   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.114 (fast), 0.147 (slow) | 0.147 | tt slow | A | missed |
-   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 (fast), 0.094 (slow) | 0.295; no value at ss_cold fast | ss_cold slow | B | missed |
-   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 (fast), 1.00 (slow) | 1.96; no value at ss_cold fast | ff_hot fast | B | missed |
-   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 (fast), 2.1 (slow) | 9.4 | tt fast | B | met |
-   | wake_time: wake from power-down | at most 200 ns | no value (slow) | 563 | ss_cold slow | A | missed |
-   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | B | missed |
-   | supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | A | met |
-   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.50 | 2.50 | tt fast | A | missed |
-   | function: burst after wake, tracking error | at most 2 % | 14.5 (slow) | 22.9; no value at ss_cold fast | ff_hot slow | A | missed |
-   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 (fast), 60.2 (slow) | 53.4 | ff_hot fast | B | met |
-   | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | | not built |
-   | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | not built |
-   | model_sndr_slow (stretch) | at least 47 dB | | | | | not built |
+   | Row | Limit | tt | Worst | Where | Status |
+   |---|---|---|---|---|---|
+   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.116 fast (5 samples give no value), 0.145 slow | 0.145 | tt slow | missed |
+   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 fast, 0.094 slow | 0.295; no value at ss_cold fast | ss_cold slow | missed |
+   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 fast, 1.00 slow | 1.96; no value at ss_cold fast | ff_hot fast | missed |
+   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 fast, 2.1 slow | 9.4 | tt fast | met |
+   | wake_time: wake from power-down | at most 200 ns | no value | 175 at ss_cold slow, no value elsewhere | | missed |
+   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | missed |
+   | supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | met |
+   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.49 | 2.49 | tt fast | missed |
+   | function: burst after wake, tracking error | at most 2 % | 2.49 fast, 14.5 slow | 22.2; no value at ss_cold fast | ff_hot slow | missed |
+   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 fast, 60.2 slow | 53.4 | ff_hot fast | met |
+   | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
+   | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
+   | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
 The block testbenches at the crossed corners (ss at 1.32 V and ff at 1.08 V, at -20 and 85 C,
 with resistors and capacitors at the opposite extreme to the transistors) gave the following,
-on the circuits of run A. The driver met 2 GHz at all four (200 to 219 ps clock to gate, at
+on the circuits of commit b29e855, whose common-mode loop still precharged the outputs to
+mid-supply. The driver met 2 GHz at all four (200 to 219 ps clock to gate, at
 least 220 ps left), but leaked 2.1 uA at ff, 1.08 V and 85 C. The common-mode loop kept 53.5 to
 64.0 degrees in both ranges. The unit currents stayed within 53.9 to 56.3 uA with P and N within
 1.4%. The slow-range wake at ff with 1.08 V reached 1% slope only 212 to 218 ns after pd fell
@@ -251,13 +250,13 @@ least 220 ps left), but leaked 2.1 uA at ff, 1.08 V and 85 C. The common-mode lo
 .. figure:: inl_tt_fast.png
 
    Outputs of the linearity testbench at tt in the fast range (schematic, ``signoff sim`` of
-   inl on the circuits of run A with the precharge of that time): the settled start, the
-   alternation, then each code held while the outputs cross the window. Written by
-   ``python3 -m model.plot``.
+   inl on the circuits of commit b29e855, with the mid-supply precharge of that time): the
+   settled start, the alternation, then each code held while the outputs cross the window.
+   Written by ``python3 -m model.plot``.
 
 .. figure:: burst_tt_slow.png
 
-   The burst at tt in the slow range (schematic, run A): wake from a supply ramp, ready, the
-   alternation and the 200-clock sine.
+   The burst at tt in the slow range (schematic, the sign-off run at commit 4d570db): wake from
+   a supply ramp, ready, the alternation and the 200-clock sine.
    The differential drift that costs the tracking error is visible as outp rising against
    outn. Written by ``python3 -m model.plot``.

@@ -294,6 +294,13 @@ Whole circuit at 2 GHz
    so the pattern files now carry both ranges and select with behavioural sources on
    ``{fast} > 0.5``.
 
+Power-down current read during the settling tail
+   With each phase of the pd testbench measured 50 ns after its last event, the current read 23
+   to 32 uA at 85 C: gate lines clamped to vdd draw a subthreshold tail of about C nkT/q / t.
+   Each phase now settles for 5 us with the clock stopped, and the clock runs only around the
+   measured window and the wake, so the long stretches take long time steps (6.7 CPU-min a run).
+   The settled figures are 0.53 uA at tt and 3.65 uA at ff_hot.
+
 Reference kick read as excursion
    The cmrand testbench first compared the outputs with the vcm pin. At the reset_dm release the
    reference switch kicks that pin by about 100 mV for 0.3 ns behind its 20 kohm source, and the
@@ -303,8 +310,9 @@ Reference kick read as excursion
 Whole circuit at 2 GHz after the driver rebuild
    With 572 MOS the burst deck still costs about 4 CPU-s per simulated ns at tt in the fast range
    and about 7 during the wake, where every gate alternates while the bias lines charge (a 60 ns
-   and a 120 ns cut of the deck took 245 and 664 CPU-s). The fast burst did not finish within 30
-   minutes at tt, so the burst and power benches may run for 75 and 60 minutes.
+   and a 120 ns cut of the deck took 245 and 664 CPU-s). A fast burst takes 31 to 32 CPU-min and
+   the power deck 23, so the burst and power benches may run for 75 and 60 minutes, and the
+   whole sign-off run at commit 4d570db spent about 222 CPU-min.
 
 Differential drift in the burst
    In the slow-range burst at tt the alternation's up steps (65.7 mV) were larger than its down

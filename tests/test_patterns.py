@@ -146,7 +146,7 @@ def test_inl_segments(range_name):
     first = pattern["n_first"]
     outp = 0.6 + UNIT_V * np.cumsum(np.where(np.arange(len(codes)) >= first, 2 * codes - 7, 0))
 
-    # an honoured alternation first, then the lead-in one clock past the low turning level
+    # an honoured alternation first, then code 0 until one clock past the low turning level
     assert list(codes[first:first + 16]) == [7, 0] * 8
     lead = pattern["lead_in"]
     assert lead["first"] == first + 16 and lead["code"] == 0
