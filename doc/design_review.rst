@@ -262,8 +262,8 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - A kit latch whose gate is buffered inside burns 27 uA at ff_hot with the clock running and en low.
      - serious
      - The driver uses no kit latch, and with en low the clock reaches three gates only. Charge pumping
-       through those clock inputs still gives 2.6 uA at ff_hot, and the whole DAC reads 4.1 uA with
-       the clock running (1.9 uA stopped).
+       through those clock inputs still gives 2.6 uA at ff_hot, and the whole DAC reads 3.65 uA
+       with the clock running (1.80 uA stopped).
      - ``driver.sp`` (leak_ua); pd_current (signoff/pending)
    * - 31
      - With valid retimed by the same edge as d, the first code presented with valid is lost and the code
