@@ -49,12 +49,11 @@ PD_TIMES = {"t_clock_on": PD_SETTLE - 70e-9, "t_first": PD_SETTLE, "t_wake": PD_
 
 # core benches (inl, cmrand) hold neither driver nor sequencer. They start settled, from the
 # operating point of the reset state with the bias up, release reset_cm at once, and give the
-# common-mode loop the sequencer's settle time before ready. The switch gates come from kit
+# common-mode loop the sequencer's SETTLE count before ready. The switch gates come from kit
 # inverters with the driver's clock-to-gate latency, every switch turning on 25 ps before its
 # partner turns off, and the quads alternate in the neutral state for the last clocks before
 # ready as the driver's do.
 CORE_BENCHES = ("inl", "cmrand")
-CORE_SETTLE = 64e-9
 CORE_RCM_RELEASE = 2e-9
 WARM_CLOCKS = 16
 GATE_LATENCY = 150e-12
@@ -240,7 +239,9 @@ def build(bench, range_name, counts=None):
     body, marks = _body(bench)
     if bench in CORE_BENCHES:
         # settled start: static neutral, then the warm alternation, then the first honoured code
-        n_first = round(CORE_SETTLE / tclk)
+        if counts is None:
+            counts = read_counts()
+        n_first = CLOCKS_PER_TICK * counts["SETTLE_" + range_name.upper()]
         lead = [0] * (n_first - WARM_CLOCKS) + _alternation(7, 0, WARM_CLOCKS)
         pattern.update(t_en=None, n_en=None, t_rcm=CORE_RCM_RELEASE)
     else:

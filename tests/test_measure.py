@@ -358,7 +358,7 @@ def test_read_wave_rejects(tmp_path, text, reason):
 def test_load_pattern_checks(tmp_path):
     path = tmp_path / "inl_fast.json"
     path.write_text(json_text(build("inl", "fast", COUNTS)))
-    assert load_pattern(path, "inl", "fast")["n_first"] == 128
+    assert load_pattern(path, "inl", "fast")["n_first"] == 4 * COUNTS["SETTLE_FAST"]
     with pytest.raises(MeasureError, match="expected"):
         load_pattern(path, "inl", "slow")
     path.write_text(path.read_text().replace('"segments"', '"sections"'))

@@ -115,7 +115,7 @@ def test_burst_codes():
 def test_cmrand_codes():
     pattern = build("cmrand", "slow", COUNTS)
     first, last = pattern["random_first"], pattern["random_last"]
-    assert (first, last) == (32, 231)
+    assert (first, last) == (4 * 13, 4 * 13 + 199)
     assert pattern["valid"][first - 1:first + 1] == [0, 1]
     codes = np.array(pattern["codes"][first:last + 1])
     assert np.max(np.abs(integral(codes))) <= FS
@@ -153,7 +153,7 @@ def test_inl_segments(range_name):
     assert outp[lead["last"] - 1] <= LOW + 1e-12 < outp[lead["last"] - 2]
 
     # settled start: static neutral, then the neutral alternation before ready
-    assert pattern["n_en"] is None and first * pattern["tclk"] == pytest.approx(patterns.CORE_SETTLE)
+    assert pattern["n_en"] is None and first == 4 * COUNTS["SETTLE_" + range_name.upper()]
     assert list(codes[first - 16:first]) == [7, 0] * 8 and set(codes[:first - 16]) == {0}
 
     segments = pattern["segments"]
