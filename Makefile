@@ -9,7 +9,7 @@ DEPS := build/.deps
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 PIP := $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check
 
-.PHONY: all main build deps patterns check signoff matching clean
+.PHONY: all main burst build deps patterns check signoff matching clean
 
 all: main
 
@@ -34,8 +34,15 @@ $(PATTERNS): $(DEPS) model/*.py rtl/rs_sequencer.sv
 	$(PYTHON) -m model.patterns build/patterns
 	touch $@
 
-# whole DAC at tt in the fast range: wake and burst, its figures and a plot of the outputs
+# slope linearity and common-mode excursion at tt in both ranges, with a plot of the outputs
 main: build
+	$(SIGNOFF) sim $(CONFIG) inl --corner tt --samples 0 --out build/main_inl
+	$(SIGNOFF) sim $(CONFIG) cmrand --corner tt --samples 0 --out build/main_cmrand
+	$(PYTHON) -m model.plot build/main_inl/spec/inl/tt_fast_1 build/inl_tt.png \
+	    --title "slope linearity, tt, fast range (schematic)"
+
+# whole DAC at tt in the fast range: wake and burst, its figures and a plot of the outputs
+burst: build
 	$(SIGNOFF) sim $(CONFIG) burst --corner tt --at fast=1 --samples 0 --out build/main
 	$(PYTHON) -m model.plot build/main/spec/burst build/burst_tt.png
 

@@ -318,9 +318,18 @@ Differential drift in the burst
    In the slow-range burst at tt the alternation's up steps (65.7 mV) were larger than its down
    steps (63.6 mV), so the differential output walked about 1 mV per clock, and about 0.4 mV per
    clock during the sine (``burst.sp``). That ramp alone made the tracking error 14.5%, against
-   0.8% with it removed, and no clock met the wake's 1% step rule. The core testbench with
-   kit-inverter gates shows a smaller drift of the other sign in the fast range (51.5 against
-   54.0 mV), so the driver's gate timing is the suspect. Still open.
+   0.8% with it removed, and no clock met the wake's 1% step rule. The drift testbench
+   (``benches/blocks/drift.sp``: driver, bias, core and loop, codes 7 and 0 at every clock) showed
+   2.07 mV per two clocks at tt in the slow range and 1.45 mV in the fast range. In copies of that
+   deck (not kept) with ideal gate edges at the driver's own crossing times the drift vanished,
+   and with the driver's recorded P gates replayed it came back, so the cause was in the P pair. Its up crossing overlapped 54 ps and
+   its down crossing 35 ps, because py was an inverter of px. When the latch opened, the charge
+   shared with its node kicked px, and py passed the kick on to the other half of the pair.
+   Each latch input now has its own inverter from the select gate (four MOS per bit), and the
+   two overlaps are equal to 0.1 ps. ``drift.sp`` then gives -0.12 mV per two clocks in the slow
+   range and 0.29 mV in the fast range at tt, -0.27 and -0.07 mV in the slow range at ss_cold
+   and ff_hot, and -0.05 mV in the fast range at ff_hot (schematic). At ss_cold in the fast
+   range the driver still misses 2 GHz, so that run has no meaning.
 
 Measurements
 ------------

@@ -21,8 +21,10 @@ xwref ref vss cparasitic c=6f
 xmtail tail vbc vss vss sg13_lv_nmos w=8u l=1u ng=4   $ four times the vbc diode, 40 uA
 xmin1 a sense tail vss sg13_lv_nmos w=16u l=1u ng=4   $ near weak inversion at 20 uA, gm about 0.35 mS
 xmin2 mir ref tail vss sg13_lv_nmos w=16u l=1u ng=4
-xmld1 mir mir vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
-xmld2 a mir vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xmld1 mir mir ld vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xmld2 a mir ld vdd sg13_lv_pmos w=4u l=0.25u ng=2
+* ref stays at vcm in power-down, so without this switch the tail leaks through xmin2
+xmldsw ld pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2   $ 4 mV at 40 uA
 
 * second stage, drives the trim line from rail to rail
 * the sink is switched off only in power-down, because an unstacked sink leaks there at ff_hot

@@ -16,8 +16,12 @@ xla da da vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ wide for a low vsg, keeps xin1
 xlb db db vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xla
 xma m da vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
 xmb g db vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ mirror gain 2
-xmn m m vss vss sg13_lv_nmos w=4u l=0.5u $ folds side a to the output
-xmo g m vss vss sg13_lv_nmos w=4u l=0.5u $ matches xmn
+xmn m m footm vss sg13_lv_nmos w=4u l=0.5u $ folds side a to the output
+xmo g m footg vss sg13_lv_nmos w=4u l=0.5u $ matches xmn
+* xmo sits under the held line in power-down and leaks about 65 nA at ff_hot, so its source
+* opens. each fold device has its own switch, because a shared one leaks back through xmn
+xfootm footm pdb vss vss sg13_lv_nmos w=4u l=0.13u $ 3 mV at 20 uA, matches xfootg
+xfootg footg pdb vss vss sg13_lv_nmos w=4u l=0.13u $ 3 mV at 20 uA
 * 2 pF holds the line against the toggles. three quarters of it hang on a node that falls
 * at wake, so the line lands near its level instead of slewing 0.7 V on the amplifier's tail
 xdeck g kick cap_cmim w=31.6u l=31.6u $ 1.5 pF of about 2.5 pF drops the line by 0.6 vdd
@@ -39,8 +43,11 @@ xin2 db ref tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ matches xin1
 xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 $ unit density, 22.8 uA fast and 5.7 uA slow
 xla da da vss vss sg13_lv_nmos w=2u l=0.5u $ diode load
 xlb db db vss vss sg13_lv_nmos w=2u l=0.5u $ matches xla
-xma m da vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
-xmb g db vss vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
+xma m da foota vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
+xmb g db footb vss sg13_lv_nmos w=4u l=0.5u $ mirror gain 2
+* as in rs_core_pline, xma under the held fold node opens its source in power-down
+xfoota foota pdb vss vss sg13_lv_nmos w=4u l=0.13u $ 3 mV at 23 uA, matches xfootb
+xfootb footb pdb vss vss sg13_lv_nmos w=4u l=0.13u $ 3 mV at 23 uA
 xmp m m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ folds side a to the output
 xmo g m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xmp
 * as in rs_core_pline, with the kick node rising at wake

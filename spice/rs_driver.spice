@@ -34,8 +34,13 @@ xpsp3 pin_b s xps3 vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
 xpsp4 pin_b nel xps3 vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
 xpxn px pin_b vss vss sg13_lv_nmos w=0.6u l=0.13u m={r}
 xpxp px pin_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
-xpyn py px vss vss sg13_lv_nmos w=0.6u l=0.13u m={r}
-xpyp py px vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
+* py comes from its own copy of px. an opening latch kicks its input, and a kick on px
+* passed through to py skewed the pair's gates by 10 to 20 ps, in one direction only, so the
+* up and down steps of the output differed by up to 3%
+xpqn pq pin_b vss vss sg13_lv_nmos w=0.6u l=0.13u m={r}
+xpqp pq pin_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
+xpyn py pq vss vss sg13_lv_nmos w=0.6u l=0.13u m={r}
+xpyp py pq vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
 
 * p latch and the skewed gate inverters
 * the rising latch node passes first (pkb leads pk), and its inverter pulls down hard,
@@ -64,8 +69,11 @@ xnsp3 nin_b s_b xns3 vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
 xnsp4 nin_b nel xns3 vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
 xnxn nx nin_b vss vss sg13_lv_nmos w=1.2u l=0.13u m={r} $ drives its gate line through the latch
 xnxp nx nin_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u m={r}
-xnyn ny nx vss vss sg13_lv_nmos w=1.2u l=0.13u m={r}
-xnyp ny nx vdd vdd sg13_lv_pmos w=2.4u l=0.13u m={r}
+* ny from its own copy of nx, as on the p side
+xnqn nq nin_b vss vss sg13_lv_nmos w=0.6u l=0.13u m={r}
+xnqp nq nin_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={r}
+xnyn ny nq vss vss sg13_lv_nmos w=1.2u l=0.13u m={r}
+xnyp ny nq vdd vdd sg13_lv_pmos w=2.4u l=0.13u m={r}
 
 * n latch drives the gates directly, and a cross-coupled pair holds them
 * the rising gate passes through the pmos that pkb opens first, so the pair crosses high
@@ -105,6 +113,9 @@ xgbn1 gclkb0 en_l xgb vss sg13_lv_nmos w=4u l=0.13u ng=2
 xgbn2 xgb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xgbp1 gclkb0 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xgbp2 gclkb0 en_l vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ only holds gclkb0 high while gated
+* while gated each falling clk edge pulls the stack nodes below vss, and the off device above
+* refilled them from the held node, about 1 uA at 2 GHz and ff_hot. a holder refills them from vss
+xgbh xgb en_lb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xgn gclk gclkb0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ six flops, the neutral latch and the pulse end
 xgp gclk gclkb0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xgbn gclkb gclk vss vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -122,6 +133,7 @@ xpd2n pend pend_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xpd2p pend pend_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xpkn1 pkb pend xpk vss sg13_lv_nmos w=16u l=0.13u ng=8
 xpkn2 xpk clk vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xpkh xpk en_lb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holder as xgbh, for the 16 um stack
 xpkp1 pkb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xpkp2 pkb pend vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xpkin pk pkb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 $ nmos of 28 latch units

@@ -50,9 +50,11 @@ sequencer's output buffers 28).
 
 ## Use
 
-`make` runs the main job: the whole DAC at the typical corner in the fast range, wake from a supply
-ramp and a 200-clock noise-shaped burst. It prints the figures and writes `build/burst_tt.png`. At
-4 to 7 CPU-s per simulated nanosecond this run takes about 35 minutes, over the 15-minute aim
+`make` runs the main job in about 3 minutes: the slope linearity and the common-mode
+excursion of the current path at the typical corner in both ranges, with their figures and a
+plot of the outputs in `build/inl_tt.png`. `make burst` runs the whole DAC at the typical corner
+in the fast range, wake from a supply ramp and a 200-clock noise-shaped burst, and writes
+`build/burst_tt.png`. At 4 to 7 CPU-s per simulated nanosecond that run takes about 35 minutes
 (see `signoff/pending`). `make check` runs the
 tests (pytest for the model and the measurements, and the sequencer's Icarus testbench); it is
 the test command that CI calls. `make matching` simulates the unit currents over 20 mismatch
