@@ -99,7 +99,9 @@ Code timing
 d[2:0] and valid are sampled together on the rising clock edge. They are expected to change at
 the falling edge and must hold until the retiming latch has closed, about 220 ps after the rising
 edge at tt and 340 ps at ss_cold (``driver.sp``). The switch gates move a fixed latency after the
-edge (155 to 213 ps at ff_hot and tt, ``driver.sp``).
+edge (149 to 203 ps at ff_hot and tt, ``driver.sp``). The two gates of a pair cross within
+1 ps of the same latency in both directions, because a skew between them makes the output drift
+(see the design notes).
 
 The first honoured code is the one presented with valid high on the first rising edge after
 ready has risen. Until then every quad is neutral and the outputs are equalized, and both return
@@ -128,7 +130,7 @@ ready. ready rises at the end of SETTLE.
      - everything off, range latched
    * - CHARGE
      - 40 / 10 ticks (80 ns)
-     - bias and gate lines charge, outputs held at mid-supply, quads neutral
+     - bias and gate lines charge, outputs precharged to vcm, quads neutral
    * - SETTLE
      - 32 / 8 ticks (64 ns)
      - common-mode loop settles onto vcm, outputs equalized, quads neutral and alternating
@@ -216,7 +218,7 @@ Figures
 -------
 
 Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-``signoff run signoff/rudder_slope.toml`` at commit 4d570db. tt gives the typical corner in each
+``signoff run signoff/rudder_slope.toml`` at commit 7dcf9de. tt gives the typical corner in each
 range, and Worst and Where the worst value over the corners (and samples) that the row names.
 Every row that is missed or not built stands in ``signoff/pending`` with its reason.
 
@@ -224,19 +226,26 @@ Every row that is missed or not built stands in ``signoff/pending`` with its rea
 
    | Row | Limit | tt | Worst | Where | Status |
    |---|---|---|---|---|---|
-   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.116 fast (5 samples give no value), 0.145 slow | 0.145 | tt slow | missed |
-   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 fast, 0.094 slow | 0.295; no value at ss_cold fast | ss_cold slow | missed |
-   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 fast, 1.00 slow | 1.96; no value at ss_cold fast | ff_hot fast | missed |
-   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 fast, 2.1 slow | 9.4 | tt fast | met |
-   | wake_time: wake from power-down | at most 200 ns | no value | 175 at ss_cold slow, no value elsewhere | | missed |
-   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | missed |
-   | supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | met |
-   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.49 | 2.49 | tt fast | missed |
-   | function: burst after wake, tracking error | at most 2 % | 2.49 fast, 14.5 slow | 22.2; no value at ss_cold fast | ff_hot slow | missed |
-   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 fast, 60.2 slow | 53.4 | ff_hot fast | met |
+   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.105 fast (4 samples give no value), 0.135 slow | 0.135 | tt slow | missed |
+   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.068 fast, 0.092 slow | 0.290; no value at ss_cold fast | ss_cold slow | missed |
+   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.81 fast, 1.00 slow | 2.11; no value at ss_cold fast | ff_hot fast | missed |
+   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 8.7 fast, 2.8 slow | 8.7 | tt fast | met |
+   | wake_time: wake from power-down | at most 200 ns | 178 fast, 163 slow | 281; no value at ss_cold fast | ff_hot slow | missed |
+   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.50 | ff_hot | missed |
+   | supply_current: fast range, full activity | at most 4.5 mA | 3.51 | 3.51 | tt | met |
+   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.2 | 10.2 | tt fast | missed |
+   | function: burst after wake, tracking error | at most 2 % | 10.2 fast, 1.74 slow | 15.1; no value at ss_cold fast | ff_hot fast | missed |
+   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.3 fast, 60.3 slow | 53.6 | ff_hot fast | met |
    | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
    | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
    | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
+
+In the burst the slope settles within 1% 149 to 163 ns after en at every corner that gives a
+value, and the common mode enters the 3 mV band of its final value 117 to 178 ns after en at tt
+and ss_cold. At ff_hot the common mode moves with the signal during the sine (up to 28 mV in the
+fast range), so it stays in that band only from 230 ns (fast) and 281 ns (slow) after en. At
+ss_cold in the fast range the driver misses 2 GHz, and the burst has no turning points to
+measure.
 
 The block testbenches at the crossed corners (ss at 1.32 V and ff at 1.08 V, at -20 and 85 C,
 with resistors and capacitors at the opposite extreme to the transistors) gave the following,
@@ -249,14 +258,12 @@ least 220 ps left), but leaked 2.1 uA at ff, 1.08 V and 85 C. The common-mode lo
 
 .. figure:: inl_tt_fast.png
 
-   Outputs of the linearity testbench at tt in the fast range (schematic, ``signoff sim`` of
-   inl on the circuits of commit b29e855, with the mid-supply precharge of that time): the
-   settled start, the alternation, then each code held while the outputs cross the window.
-   Written by ``python3 -m model.plot``.
+   Outputs of the linearity testbench at tt in the fast range (schematic, the sign-off run at
+   commit 7dcf9de): the settled start, the alternation, then each code held while the outputs
+   cross the window. Written by ``python3 -m model.plot``.
 
 .. figure:: burst_tt_slow.png
 
-   The burst at tt in the slow range (schematic, the sign-off run at commit 4d570db): wake from
-   a supply ramp, ready, the alternation and the 200-clock sine.
-   The differential drift that costs the tracking error is visible as outp rising against
-   outn. Written by ``python3 -m model.plot``.
+   The burst at tt in the slow range (schematic, the sign-off run at commit 7dcf9de): wake from
+   a supply ramp, ready, the alternation and the 200-clock sine, which tracks its ideal integral
+   within 1.74%. Written by ``python3 -m model.plot``.

@@ -107,6 +107,13 @@ Helper leakage in power-down
    The helper cells and the fast-range leg added about 150 nA at ff_hot. Stacked leg switches
    bring the net change to +46 nA.
 
+Line amplifiers leaking under held nodes
+   In power-down the fold devices of the P line amplifiers and the mirror outputs of the N line
+   amplifiers sit under nodes that are clamped to a rail, and each leaked about 65 nA at ff_hot (a
+   copy of ``pd.sp`` with one supply per block). Each of those devices now has its own source
+   switch, opened by pd. A shared switch only halved the leak, because the diode beside it leaked
+   backwards into the shared node.
+
 Switch driver
 -------------
 
@@ -129,6 +136,13 @@ Neutral one clock late in the fast range
    The sequencer's requests arrive about 400 ps after the tick edge, too late for the N lines'
    select and master stage before the next 2 GHz edge. The requests are pipelined by one common
    flip-flop each.
+
+Clock pumping the gated stacks
+   While gated, each falling clock edge pulled the middle nodes of the clock gate and the latch
+   pulse stacks below vss, and the off device above refilled them from a node held at vdd, about 1
+   uA at 2 GHz and ff_hot (a copy of ``pd.sp`` with one supply per block). Small holders, on while
+   the clock is gated, now refill those nodes from vss. Moving the clock device to the output side
+   of the stack instead made the gated clock pump charge back into vdd.
 
 Common-mode reset through the vcm pin
    With the outputs and the sense node reset to the vcm pin, the loads pulled the pin 0.13 V off
@@ -274,6 +288,12 @@ Sense and reference switches sized up
    leave a -17 mV final offset at ff_hot fast, and a two-fold size helped ss_cold slow but hurt
    the fast range. The small switches stay.
 
+First stage leaking through the held reference
+   The reference node stays at vcm in power-down, so the input pair stays on and the tail's
+   leakage, copied by the load mirror, flowed at ff_hot (about 150 nA). The loads now hang from a
+   header that pd opens. A pull-up on the mirror node did not help, because the tail sets the
+   leak.
+
 Testbenches
 -----------
 
@@ -322,14 +342,29 @@ Differential drift in the burst
    (``benches/blocks/drift.sp``: driver, bias, core and loop, codes 7 and 0 at every clock) showed
    2.07 mV per two clocks at tt in the slow range and 1.45 mV in the fast range. In copies of that
    deck (not kept) with ideal gate edges at the driver's own crossing times the drift vanished,
-   and with the driver's recorded P gates replayed it came back, so the cause was in the P pair. Its up crossing overlapped 54 ps and
-   its down crossing 35 ps, because py was an inverter of px. When the latch opened, the charge
-   shared with its node kicked px, and py passed the kick on to the other half of the pair.
-   Each latch input now has its own inverter from the select gate (four MOS per bit), and the
-   two overlaps are equal to 0.1 ps. ``drift.sp`` then gives -0.12 mV per two clocks in the slow
-   range and 0.29 mV in the fast range at tt, -0.27 and -0.07 mV in the slow range at ss_cold
-   and ff_hot, and -0.05 mV in the fast range at ff_hot (schematic). At ss_cold in the fast
-   range the driver still misses 2 GHz, so that run has no meaning.
+   and with the driver's recorded P gates replayed it came back, so the cause was in the P pair.
+   Its up crossing overlapped 54 ps and its down crossing 35 ps, because py was an inverter of px.
+   When the latch opened, the charge shared with its node kicked px, and py passed the kick on to
+   the other half of the pair. Each latch input now has its own inverter from the select gate
+   (four MOS per bit), and the two overlaps are equal to 0.1 ps. ``drift.sp`` then gives -0.12 mV
+   per two clocks in the slow range and 0.29 mV in the fast range at tt, -0.27 and -0.07 mV in the
+   slow range at ss_cold and ff_hot, and -0.05 mV in the fast range at ff_hot (schematic). At
+   ss_cold in the fast range the driver still misses 2 GHz, so that run has no meaning.
+
+Tracking error in the fast range
+   With the latch inputs separated, the fast-range burst at tt tracks its code within 10.2%
+   (``burst.sp``, commit 7dcf9de), against 2.49% before. Its sine drifts -0.26 mV per clock, while
+   the 7/0 alternation drifts 0.29 mV per two clocks (``drift.sp``) and held codes show no
+   differential offset (``inl.sp``). The earlier figure was lower only because the latch-input
+   skew pushed the other way. Copies of the driver, bias, core and loop deck (not kept) located it
+   without the driver: with ideal, equal gate edges in both directions the sine still drifts -0.29
+   mV per clock, the mirrored code sequence drifts +0.29 mV, and a second pass of the sine drifts
+   as much again (-0.36 mV per clock), so it is a transition error that is odd in the code and not
+   a settling tail. Holding the four cascode lines with ideal sources leaves -0.165 to -0.18 mV
+   per clock, holding vbp, vbn or vtrim changes nothing, and a fit per bit gives up and down
+   errors of bit 2 that differ by about 0.9 mV per pair, which is 4 ps of its current. The rest is
+   thought to lie in the charge of the switch and cascode nodes that a bit leaves behind on the
+   output it leaves, not yet traced. Still open.
 
 Measurements
 ------------

@@ -24,28 +24,28 @@ fast ─> rs_sequencer        iref ─> rs_bias
 ## Results
 
 Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-`signoff run signoff/rudder_slope.toml` at commit 4d570db (the CI run of that commit, 36 minutes
-and 223 CPU-min on 8 cores). tt gives the typical corner in each range, and Worst and Where the
+`signoff run signoff/rudder_slope.toml` at commit 7dcf9de (the CI run of that commit, 42 minutes
+and 255 CPU-min on 8 cores). tt gives the typical corner in each range, and Worst and Where the
 worst value over the corners (and samples) that the row names. Every row that is missed or not
 built stands in `signoff/pending` with its reason, and CI prints that list.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.116 fast (5 samples give no value), 0.145 slow | 0.145 | tt slow | missed |
-| slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.065 fast, 0.094 slow | 0.295; no value at ss_cold fast | ss_cold slow | missed |
-| updown_mismatch: up/down slope mismatch | at most 2 % | 1.71 fast, 1.00 slow | 1.96; no value at ss_cold fast | ff_hot fast | missed |
-| cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 9.4 fast, 2.1 slow | 9.4 | tt fast | met |
-| wake_time: wake from power-down | at most 200 ns | no value | 175 at ss_cold slow, no value elsewhere | | missed |
-| pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.53 | 3.65 | ff_hot | missed |
-| supply_current: fast range, full activity | at most 4.5 mA | 3.43 | 3.43 | tt | met |
-| function_typical: burst at tt, fast range, tracking error | at most 1 % | 2.49 | 2.49 | tt fast | missed |
-| function: burst after wake, tracking error | at most 2 % | 2.49 fast, 14.5 slow | 22.2; no value at ss_cold fast | ff_hot slow | missed |
-| cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.1 fast, 60.2 slow | 53.4 | ff_hot fast | met |
+| slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.105 fast (4 samples give no value), 0.135 slow | 0.135 | tt slow | missed |
+| slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.068 fast, 0.092 slow | 0.290; no value at ss_cold fast | ss_cold slow | missed |
+| updown_mismatch: up/down slope mismatch | at most 2 % | 1.81 fast, 1.00 slow | 2.11; no value at ss_cold fast | ff_hot fast | missed |
+| cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 8.7 fast, 2.8 slow | 8.7 | tt fast | met |
+| wake_time: wake from power-down | at most 200 ns | 178 fast, 163 slow | 281; no value at ss_cold fast | ff_hot slow | missed |
+| pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.50 | ff_hot | missed |
+| supply_current: fast range, full activity | at most 4.5 mA | 3.51 | 3.51 | tt | met |
+| function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.2 | 10.2 | tt fast | missed |
+| function: burst after wake, tracking error | at most 2 % | 10.2 fast, 1.74 slow | 15.1; no value at ss_cold fast | ff_hot fast | missed |
+| cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.3 fast, 60.3 slow | 53.6 | ff_hot fast | met |
 | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
 | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
-The whole circuit holds 575 MOS (rs_driver 264, rs_bias 103, rs_core 130, rs_cmloop 50, the
+The whole circuit holds 598 MOS (rs_driver 278, rs_bias 103, rs_core 138, rs_cmloop 51, and the
 sequencer's output buffers 28).
 
 ## Use
