@@ -366,6 +366,17 @@ Tracking error in the fast range
    thought to lie in the charge of the switch and cascode nodes that a bit leaves behind on the
    output it leaves, not yet traced. Still open.
 
+Common mode unsettled during the sine at ff_hot
+   At ff_hot the burst's slope met the 1% rule 151 to 163 ns after en, but the common mode moved
+   with the signal during the sine (590 to 618 mV in the fast range) and entered the 3 mV band of
+   its final value only 230 ns (fast) and 281 ns (slow) after en (``burst.sp``, commit 7dcf9de).
+   The wake figure takes the later of the two, so the row is missed there. No fix yet.
+
+Main job over 15 minutes
+   ``make`` ran the whole-circuit burst at tt in the fast range, about 35 minutes at 4 to 7 CPU-s
+   per simulated ns. It now runs the linearity and common-mode benches at tt in both ranges (about
+   3 minutes), and the burst moved to ``make burst``.
+
 Measurements
 ------------
 

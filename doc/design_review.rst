@@ -224,8 +224,8 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - ``make check`` failed on a fresh machine (no pytest), and the main job ran longer than 30 minutes.
      - serious
      - The Makefile installs its Python packages and Icarus itself, with no use of HOME. The main job runs
-       the burst alone, at tt in the fast range; at 4 CPU-s per simulated ns it still takes about 20
-       minutes, over the 15-minute aim.
+       the linearity and common-mode benches at tt in both ranges, in about 3 minutes. The
+       whole-circuit burst, about 35 minutes, is ``make burst``.
      - .ci/run on a clean clone with an empty HOME
    * - 26
      - CI took 1925 s on 8 cores with only three benches, and every inl run simulated a 400 ns wake first.
