@@ -114,6 +114,66 @@ Line amplifiers leaking under held nodes
    switch, opened by pd. A shared switch only halved the leak, because the diode beside it leaked
    backwards into the shared node.
 
+Sinks recovering after a reversal in the slow range
+   In the slow range the unit NMOS sources ran 0.15 V above vss, because the vcn chain shorted
+   part of its resistor there for the bias replica's cascode below vbn at ff_hot. So close to the
+   triode edge the source's drain capacitance (about 270 fF per unit) and output conductance are
+   large, and its drain follows the output by about 1/20 through the cascode. After each reversal
+   the switch node of the sinks jumped about 25 mV and relaxed over several clocks, so the
+   falling slopes ran up to 0.09 LSB weak at the top of the window (a copy of ``inl.sp`` that
+   saves the internal nodes, tt slow). Runs of ``inl.sp`` in the slow range, INL in LSB and
+   up/down in %:
+
+   .. table::
+
+      +-------------------------------+-------------+-------------+-------------+---------------+
+      | Source drop in the slow range | tt          | ss_cold     | ff_hot      | up/down at tt |
+      +===============================+=============+=============+=============+===============+
+      | 0.15 V (as before)            | 0.092       | 0.290       | 0.027       | 1.00          |
+      +-------------------------------+-------------+-------------+-------------+---------------+
+      | 0.22 V, as in the fast range  | 0.065       | 0.284       | 0.046       | 0.69          |
+      +-------------------------------+-------------+-------------+-------------+---------------+
+      | 0.26 V                        | 0.052       | 0.265       | 0.054       | 0.40          |
+      +-------------------------------+-------------+-------------+-------------+---------------+
+      | 0.30 V                        | 0.073       | 0.227       | 0.061       | 0.21          |
+      +-------------------------------+-------------+-------------+-------------+---------------+
+
+   The 0.15 V figures are from the sign-off run at commit 7dcf9de, the others from copies of the
+   project with the slow-range short removed or the resistor changed. Over 20 mismatch samples at
+   tt, slope_inl read 0.099 LSB at 3 sigma with 0.22 V, then 0.110 once two devices had been added
+   to the netlist (which draws other samples), and 0.081 with 0.26 V, which was kept for the slow
+   range (the fast range moved to 0.19 V, see the next entry). With 0.22 V the vbn loop still held
+   at ff_hot in the slow range (``cmrand.sp`` 5.9 mV), and the slow-range ``wake.sp`` reached a 1%
+   slope 146 to 156 ns after pd fell at tt, ss_cold and ff_hot. At ss_cold the slow range stays
+   at 0.27 LSB: the sinks' slope still falls about 0.25 LSB short at the top of the window after a
+   reversal, and the sources' by 0.11 LSB at 0.75 V, where the source stack runs out of headroom
+   at 1.08 V. Still open.
+
+Up and down slopes apart at ff_hot in the fast range
+   With 0.22 V across the unit NMOS source, the fast range's code-7 and code-0 slopes differed by
+   2.14% at ff_hot (``inl.sp``), against the 2% of updown_mismatch. Runs of ``inl.sp`` in the fast
+   range with other drops (copies of the project with the vcn chain's resistor changed), INL in
+   LSB and up/down in %:
+
+   .. table::
+
+      +-------------------------------+----------------+----------------+----------------+
+      | Source drop in the fast range | tt             | ff_hot         | ss_cold        |
+      +===============================+================+================+================+
+      | 0.17 V                        | 0.069, 0.58    | 0.120, 0.50    | 0.110, 1.01    |
+      +-------------------------------+----------------+----------------+----------------+
+      | 0.19 V                        | 0.057, 0.17    | 0.118, 1.16    | 0.122, 1.06    |
+      +-------------------------------+----------------+----------------+----------------+
+      | 0.22 V (as before)            | 0.063, 1.30    | 0.114, 2.14    | 0.138, 0.83    |
+      +-------------------------------+----------------+----------------+----------------+
+      | 0.26 V                        | 0.070, 2.57    | 0.105, 3.76    | 0.152, 0.47    |
+      +-------------------------------+----------------+----------------+----------------+
+
+   In the slow range 0.19 V read 0.080 LSB at tt, against 0.065 at 0.22 V. The fast range now
+   takes 0.19 V from a resistor that a switch puts across part of the chain, and the slow range
+   keeps its own drop (0.26 V, see the previous entry). Built that way the fast range reads
+   0.057, 0.118 and 0.123 LSB and 0.17, 1.16 and 1.06% at tt, ff_hot and ss_cold.
+
 Switch driver
 -------------
 
@@ -358,13 +418,56 @@ Tracking error in the fast range
    differential offset (``inl.sp``). The earlier figure was lower only because the latch-input
    skew pushed the other way. Copies of the driver, bias, core and loop deck (not kept) located it
    without the driver: with ideal, equal gate edges in both directions the sine still drifts -0.29
-   mV per clock, the mirrored code sequence drifts +0.29 mV, and a second pass of the sine drifts
-   as much again (-0.36 mV per clock), so it is a transition error that is odd in the code and not
-   a settling tail. Holding the four cascode lines with ideal sources leaves -0.165 to -0.18 mV
-   per clock, holding vbp, vbn or vtrim changes nothing, and a fit per bit gives up and down
-   errors of bit 2 that differ by about 0.9 mV per pair, which is 4 ps of its current. The rest is
-   thought to lie in the charge of the switch and cascode nodes that a bit leaves behind on the
-   output it leaves, not yet traced. Still open.
+   mV per clock, and a second pass of the sine drifts as much again (-0.36 mV per clock). Holding
+   the four cascode lines with ideal sources leaves -0.165 to -0.18 mV per clock, and holding vbp,
+   vbn or vtrim changes nothing. The mirrored code sequence drifts +0.29 mV per clock, but it is
+   the circuit's exact mirror image, so it says nothing about the cause; an earlier reading of it
+   as an error odd in the code is withdrawn.
+
+Tracking error in the fast range, third attempt
+   A copy of the same deck with ideal gate edges (tt, fast range, the burst's alternation and
+   200-clock sine; not kept) got a zero-volt ammeter in every cascode drain. The charge that the
+   three bits deliver per clock follows the differential output within 0.12 mV rms (4.34 pF), so
+   the drift is in the delivered charge. A fit of that charge to the code with one gain for rising
+   and one for falling slopes, plus a term per bit for each transition, leaves 22 fC of the 353
+   fC that the sine drifts: the drift is an up/down mismatch of 1.9% that exists only in the sine.
+   Blocks of four clocks of codes 3 and 4, or of two clocks of codes 2 and 5, give 0.0 to 0.7%.
+   The sine's codes are not symmetric about 3.5 (66 clocks of code 3 against 55 of code 4, 24 of
+   code 2 against 34 of code 5), and every transition leaves a tail longer than a clock: the
+   switch node of the side a bit leaves drains through its cascode for a whole clock (8.6 uA of
+   56 uA half a nanosecond later), the turn-off of the switch lifts that node above the source
+   node, and the cascode lines take several clocks to recover from the kick. The charge of a
+   transition then depends on the codes before it, and the two directions see different
+   histories. The time-reversed sine drifts the same (-0.30 mV per clock).
+   Variants on the same deck, each with its drift per clock, its tracking error, and its tracking
+   error once a fitted ramp is taken out:
+
+   .. table::
+
+      +------------------------------------------------+---------------+----------+----------------+
+      | Variant                                        | drift, mV/clk | tracking | without ramp   |
+      +================================================+===============+==========+================+
+      | as built                                       | -0.290        | 11.4%    | 2.25%          |
+      +------------------------------------------------+---------------+----------+----------------+
+      | cascode line decoupling doubled (4 pF a line)  | -0.211        | 8.4%     | 2.68%          |
+      +------------------------------------------------+---------------+----------+----------------+
+      | switches of half width                         | -0.285        | 11.6%    | 2.93%          |
+      +------------------------------------------------+---------------+----------+----------------+
+      | switches of double width                       | -0.347        | 13.5%    | 2.43%          |
+      +------------------------------------------------+---------------+----------+----------------+
+      | cascodes at 0.25 um with their replicas        | -0.166        | 11.0%    | 8.95%          |
+      +------------------------------------------------+---------------+----------+----------------+
+      | rhigh keep-alive bleeds of 5 uA a unit on the  | -0.216        | 9.6%     | 3.95%          |
+      | switch nodes                                   |               |          |                |
+      +------------------------------------------------+---------------+----------+----------------+
+      | the same at 12 uA a unit                       | -0.175        | 9.5%     | 5.75%          |
+      +------------------------------------------------+---------------+----------+----------------+
+
+   The short cascodes lose output resistance and the bleeds add a voltage-dependent current, so
+   both trade the drift for a larger error of their own. No variant was taken: even without its
+   ramp each one stays above the 1% of function_typical, so the row needs a current cell whose
+   transitions settle within a clock, which is a redesign of the switch and cascode stack. Still
+   open.
 
 Common mode unsettled during the sine at ff_hot
    At ff_hot the burst's slope met the 1% rule 151 to 163 ns after en, but the common mode moved
@@ -376,6 +479,20 @@ Main job over 15 minutes
    ``make`` ran the whole-circuit burst at tt in the fast range, about 35 minutes at 4 to 7 CPU-s
    per simulated ns. It now runs the linearity and common-mode benches at tt in both ranges (about
    3 minutes), and the burst moved to ``make burst``.
+
+Linearity sweeps short of the window in the fast range
+   ``inl.sp`` turned each sweep one clock past 0.35 and 0.85 V of ideal swing. In the fast range
+   the slope runs about 18% below UNIT_V, and mismatch moves the centre of a segment by up to 62
+   mV, so 4 of 20 samples at tt left a code short of the window and gave no value (the sign-off
+   run at commit 7dcf9de). Turning at 0.30 and 0.90 V left 2 of 20 samples short once the fast
+   range's source drop had changed, both in code 3, the last segment: a one-unit code's slope is
+   the small difference of its P and N currents, so mismatch walks it furthest, and one clock
+   past the turn carries it only 6 mV beyond. The fast range now turns at 0.30 and 0.90 V and its
+   one-unit codes run seven clocks past the turn; every sample gives a value, 0.098 LSB at 3
+   sigma, mean 0.067, largest 0.085 (``inl.sp``, 20 samples at tt). The slow range keeps 0.35 and
+   0.85 V and one clock, where all 20 samples gave values, because a deeper turn puts the far
+   side's sources further into triode: with 0.30 V in both ranges the slow range read 0.146 LSB
+   at tt against 0.092.
 
 Measurements
 ------------

@@ -218,7 +218,9 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - While neutral, the P select of every quad alternates each clock and the N pair draws from the output
        that the P pair feeds, so every switch path carries current before ready. The inl pattern
        plays 16 honoured alternation clocks before its lead-in, which runs one clock past the low
-       turning level.
+       turning level. In the fast range, where the slope runs about 18% low and mismatch moves a
+       segment's centre by up to 0.1 V, the sweeps turn at 0.30 and 0.90 V and the one-unit codes
+       run seven clocks past the turn, so every one of 20 samples covers the window.
      - slope_inl, slope_inl_corners, updown_mismatch (inl); test_patterns (test_inl_segments)
    * - 25
      - ``make check`` failed on a fresh machine (no pytest), and the main job ran longer than 30 minutes.

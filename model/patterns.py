@@ -33,9 +33,19 @@ CMRAND_SEED = 1
 CMRAND_PEAK = 0.9
 INL_ALTERNATION = 16
 INL_ORDER = (7, 0, 6, 1, 5, 2, 4, 3)
-# 0.35 and 0.85 V about the 0.6 V start, in whole units so the crossings are compared exactly;
-# the margin past the tabled 0.40 to 0.80 V keeps the window covered at a 15% low slope
-INL_LIMIT_UNITS = round(0.25 / UNIT_V)
+# clocks past the turning level for the weak codes 3 and 4, whose slope is one unit. mismatch
+# changes a code's slope by a few percent of the small difference between its P and N currents,
+# so these codes, held for about 90 clocks at the end of the sweep, walk the furthest from the
+# ideal path; in the fast range 2 of 20 samples at tt left code 3 short of the window by up to
+# 10 mV with one clock, and seven clocks carry them as far past the turn as the steep codes go
+INL_WEAK_PAST = {"fast": 7, "slow": 1}
+# turning levels about the 0.6 V start, in whole units so the crossings are compared exactly.
+# slow range: 0.35 and 0.85 V, which covers the window at a 15% low slope. fast range: 0.30 and
+# 0.90 V, because there the slope runs about 18% below UNIT_V and mismatch moves the centre of a
+# segment by up to 62 mV over 20 samples at tt, so 0.25 V of ideal swing left 4 of 20 samples
+# short of the window. the slow range keeps 0.25 V: a deeper turn puts the far side's sources
+# further into triode, and their switch nodes then take longer to recover after the reversal
+INL_LIMIT_UNITS = {"fast": round(0.30 / UNIT_V), "slow": round(0.25 / UNIT_V)}
 POWER_ALTERNATION = 64
 
 # power-down bench: en low with the clock running, then a wake that is cut short by a stopped
@@ -157,7 +167,8 @@ def cmrand_codes(a=A_PRODUCT):
     return codes.tolist(), marks
 
 
-def inl_codes():
+def inl_codes(range_name):
+    limit = INL_LIMIT_UNITS[range_name]
     codes = _alternation(7, 0, INL_ALTERNATION)
     segments = []
     total = 0
@@ -172,7 +183,7 @@ def inl_codes():
                 return first
 
     # one clock past the limit, so code 7 starts well below the window
-    first = hold(0, lambda: total <= -INL_LIMIT_UNITS)
+    first = hold(0, lambda: total <= -limit)
     codes.append(0)
     total += slope_units(0)
     lead_in = {"code": 0, "first": first, "last": len(codes) - 1}
@@ -180,13 +191,14 @@ def inl_codes():
     for code in INL_ORDER:
         upward = slope_units(code) > 0
         if upward:
-            first = hold(code, lambda: total >= INL_LIMIT_UNITS)
+            first = hold(code, lambda: total >= limit)
         else:
-            first = hold(code, lambda: total <= -INL_LIMIT_UNITS)
+            first = hold(code, lambda: total <= -limit)
 
-        # one clock past the crossing
-        codes.append(code)
-        total += slope_units(code)
+        # one clock past the crossing, more for the weak codes
+        for _ in range(INL_WEAK_PAST[range_name] if abs(slope_units(code)) == 1 else 1):
+            codes.append(code)
+            total += slope_units(code)
         segments.append({"code": code, "first": first, "last": len(codes) - 1})
 
     # margin, so the last segment's last sample lies inside the run
@@ -214,13 +226,13 @@ def _shift(marks, offset):
     return shifted
 
 
-def _body(bench):
+def _body(bench, range_name):
     if bench == "burst":
         return burst_codes()
     if bench == "cmrand":
         return cmrand_codes()
     if bench == "inl":
-        return inl_codes()
+        return inl_codes(range_name)
     return power_codes()
 
 
@@ -236,7 +248,7 @@ def build(bench, range_name, counts=None):
         pattern.update(PD_TIMES, t_en=None, n_en=None, n_first=None, clock_pulses=clocks)
         return pattern
 
-    body, marks = _body(bench)
+    body, marks = _body(bench, range_name)
     if bench in CORE_BENCHES:
         # settled start: static neutral, then the warm alternation, then the first honoured code
         if counts is None:

@@ -122,22 +122,26 @@ xtcpp vcp chgb hcp vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ line switch
 xlpf pf nref vss rs_bias_ncell n=2 $ 14.3 uA
 xpf pf pf vdd vdd sg13_lv_pmos w=8u l=1u ng=1 $ 14.3 uA per 8 um
 
-* vcn, cascode and switch at the fast unit density above a 0.22 V drop (0.15 V slow)
-* the slow range shorts part of the resistor because the replica cascode below vbn
-* otherwise leaves saturation at ff_hot, where vbn falls to about 0.27 V
+* vcn, cascode and switch at the fast unit density above a 0.19 V drop in the fast range and
+* 0.26 V in the slow range. the slow range once shorted part of the resistor (0.15 V), for the
+* replica cascode below vbn at ff_hot; there the unit source ran close to its triode edge, and
+* its drain capacitance and output conductance made the sinks' slope recover over several clocks
+* after each reversal. in the fast range 0.19 V balances the up and down slopes best at ff_hot
 xpcn vcn pf vdd vdd sg13_lv_pmos w=8u l=1u ng=1 $ 14.3 uA
 xdcn vcn vcn cny vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ quarter cascode
 xcnw cny vdd cnr vss sg13_lv_nmos w=1u l=0.13u $ quarter switch, matches the unit switch drop
-xrc1 cnr cnm vss rppd w=1u l=40u $ 10.5 kohm, 0.15 V in the slow range
-xrc2 cnm vss vss rppd w=1u l=19u $ 4.9 kohm more in the fast range
-xsrc cnm fastb vss vss sg13_lv_nmos w=4u l=0.13u $ slow-range short
+xrc1 cnr cnm vss rppd w=1u l=40u $ 10.5 kohm
+xrc2 cnm vss vss rppd w=1u l=30u $ 7.7 kohm more, 0.26 V at 14.3 uA in the slow range
+xrc3 cnm cnf vss rppd w=1u l=17u $ 4.4 kohm across xrc2 in the fast range, 0.19 V
+xsrc cnf fast vss vss sg13_lv_nmos w=4u l=0.13u $ fast-range switch, about 3% of xrc3
 * vcn charge helper, twelve copies of the chain for the same reason as on vcp
 xhpcn hcn pfh vdd vdd sg13_lv_pmos w=60u l=1u ng=12 $ 171 uA from the helper mirror
 xhdcn hcn hcn hcny vss sg13_lv_nmos w=30u l=0.5u ng=12 $ twelve copies of xdcn
 xhcnw hcny vdd hcnr vss sg13_lv_nmos w=12u l=0.13u ng=12 $ twelve copies of xcnw
 xhrc1 hcnr hcnm vss rppd w=12u l=40u $ twelve copies of xrc1
-xhrc2 hcnm vss vss rppd w=12u l=19u $ twelve copies of xrc2
-xhsrc hcnm fastb vss vss sg13_lv_nmos w=48u l=0.13u ng=4 $ slow-range short
+xhrc2 hcnm vss vss rppd w=12u l=30u $ twelve copies of xrc2
+xhrc3 hcnm hcnf vss rppd w=12u l=17u $ twelve copies of xrc3
+xhsrc hcnf fast vss vss sg13_lv_nmos w=48u l=0.13u ng=4 $ twelve copies of xsrc
 xtcnn vcn charge hcn vss sg13_lv_nmos w=8u l=0.13u ng=2 $ line switch
 xtcnp vcn chgb hcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ line switch
 

@@ -134,14 +134,16 @@ def test_cmrand_refuses_integral_beyond_full_scale(monkeypatch):
         build("cmrand", "fast", COUNTS)
 
 
-# turning levels of the inl sweeps about the 0.6 V start
-LOW = 0.6 - patterns.INL_LIMIT_UNITS * UNIT_V
-HIGH = 0.6 + patterns.INL_LIMIT_UNITS * UNIT_V
+# turning levels of the inl sweeps about the 0.6 V start, per range
+def turning_levels(range_name):
+    limit = patterns.INL_LIMIT_UNITS[range_name]
+    return 0.6 - limit * UNIT_V, 0.6 + limit * UNIT_V
 
 
 @pytest.mark.parametrize("range_name", ["fast", "slow"])
 def test_inl_segments(range_name):
     pattern = build("inl", range_name, COUNTS)
+    LOW, HIGH = turning_levels(range_name)
     codes = np.array(pattern["codes"])
     first = pattern["n_first"]
     outp = 0.6 + UNIT_V * np.cumsum(np.where(np.arange(len(codes)) >= first, 2 * codes - 7, 0))
@@ -164,10 +166,12 @@ def test_inl_segments(range_name):
         held = codes[segment["first"]:segment["last"] + 1]
         assert np.all(held == segment["code"])
         path = outp[segment["first"] - 1:segment["last"] + 1]
+        # one clock past the turning level, seven for the one-unit codes in the fast range
+        past = 7 if range_name == "fast" and segment["code"] in (3, 4) else 1
         if segment["code"] >= 4:
-            assert path[0] <= LOW + 1e-12 and path[-2] >= HIGH - 1e-12 > path[-3]
+            assert path[0] <= LOW + 1e-12 and path[-1 - past] >= HIGH - 1e-12 > path[-2 - past]
         else:
-            assert path[0] >= HIGH - 1e-12 and path[-2] <= LOW + 1e-12 < path[-3]
+            assert path[0] >= HIGH - 1e-12 and path[-1 - past] <= LOW + 1e-12 < path[-2 - past]
         previous = segment["last"]
     assert pattern["n_clocks"] == previous + 1 + patterns.MARGIN
 
@@ -235,3 +239,11 @@ def test_combined_file_selects_each_range(tmp_path):
         assert f"bsel_{node} {node} 0 v = {{fast}} > 0.5 ? v({node}_f) : v({node}_s)" in text
         assert f"v{node.replace('ensrc', 'en')}_f {node}_f 0 pwl(" in text
         assert f"v{node.replace('ensrc', 'en')}_s {node}_s 0 pwl(" in text
+
+
+def test_inl_turns_further_out_in_the_fast_range():
+    # the fast range's slope runs about 18% low, so its sweeps turn 0.05 V further out
+    assert turning_levels("fast") == pytest.approx((0.30, 0.90), abs=UNIT_V / 2)
+    assert turning_levels("slow") == pytest.approx((0.35, 0.85), abs=UNIT_V / 2)
+    fast, slow = build("inl", "fast", COUNTS), build("inl", "slow", COUNTS)
+    assert len(fast["codes"]) - fast["n_first"] > len(slow["codes"]) - slow["n_first"]
