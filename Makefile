@@ -58,7 +58,9 @@ clean:
 
 # unit matching over 20 mismatch samples at tt, both ranges, with the SNDR of the weights
 matching: build
+# the budget row of blocks.toml is missed (signoff/pending), so signoff sim exits non-zero even
+# when every run gave its currents; model.matching then fails unless all 20 runs are there
 	for fast in 1 0; do \
-	    $(SIGNOFF) sim $(BLOCKS) matching --corner tt --at fast=$$fast --samples 20 --out build/matching_$$fast && \
-	    $(PYTHON) -m model.matching build/matching_$$fast/spec/matching || exit 1; \
+	    $(SIGNOFF) sim $(BLOCKS) matching --corner tt --at fast=$$fast --samples 20 --out build/matching_$$fast; \
+	    $(PYTHON) -m model.matching build/matching_$$fast/spec/matching --samples 20 || exit 1; \
 	done

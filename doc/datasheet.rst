@@ -167,11 +167,12 @@ synchronizer and the divider's first count take four clocks, and one tick arms t
      - 40 ns
 
 Measured in ``wake.sp`` (bias, core and common-mode loop with the sequencer's timing from
-sources, schematic), every gate line reaches the level that holds the slope within 0.3% 100 to
-199 ns after pd falls, and at tt, ss_cold and ff_hot in both ranges the alternation's slope is
-within 1% 145 to 156 ns after en, and the common mode stays within 3 mV of its final value from
-111 to 189 ns after en. The whole-circuit figure, which includes the driver, is in the table
-below.
+sources, schematic, the circuits of commit c5b93fa; the fast-range runs with the slow range's
+source drop still at 0.22 V, which does not reach the fast range), every gate line reaches the
+level that holds the slope within 0.3% 55 to 203 ns after pd falls (vbn is the last, 203 ns at
+ff_hot in the fast range), and at tt, ss_cold and ff_hot in both ranges the alternation's slope
+is within 1% 145 to 152 ns after pd falls. That testbench does not judge the common mode; the
+whole-circuit figure, which includes the driver and the common mode, is in the table below.
 
 Usage rules
 -----------
@@ -187,10 +188,16 @@ Unit matching
 -------------
 
 Every source and sink unit was simulated with its switch and cascode at 20 mismatch samples at
-tt (``matching.sp``, ``make matching``, schematic). The spread of a unit about its sample's mean,
-and the encoder's SNDR under the fixed test with the measured bit weights alone, are given
-below. In the fast range the weight errors alone leave the worst sample 4.4 dB above the locked
-42 dB, so the array keeps its size. The slow range does not meet the 47 dB stretch on matching alone.
+tt (``matching.sp``, ``make matching``, schematic, on the circuits of commit c5b93fa). The spread
+of a unit about its sample's mean, and the encoder's SNDR under the fixed test with the measured
+bit weights alone, are given below. In the fast range the weight errors alone leave the worst
+sample 0.6 dB above the locked 42 dB (46.4 dB on the circuits of commit 7dcf9de, whose netlist
+drew other samples and ran the fast range's sinks 0.22 V above vss), so the array keeps its
+size until the model bench, with every other error, decides. The plan's budget for the spread of
+(Ip + In)/2 across samples, 0.4%, reads 0.45% (fast) and 0.57% (slow), because it also holds the
+bias replicas' mismatch, which moves every unit of a sample together and only scales the gain;
+it stands in ``signoff/pending``. The slow range does not meet the 47 dB stretch on matching
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -202,68 +209,74 @@ below. In the fast range the weight errors alone leave the worst sample 4.4 dB a
      - SNDR median
      - SNDR worst of 20
    * - fast
-     - 0.17%
-     - 0.23%
-     - 0.132%
-     - 49.1 dB
-     - 46.4 dB
+     - 0.20%
+     - 0.25%
+     - 0.171%
+     - 48.0 dB
+     - 42.6 dB
    * - slow
-     - 0.27%
-     - 0.36%
-     - 0.206%
-     - 48.3 dB
-     - 42.1 dB
+     - 0.33%
+     - 0.31%
+     - 0.239%
+     - 47.0 dB
+     - 40.4 dB
 
 Figures
 -------
 
 Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-``signoff run signoff/rudder_slope.toml`` at commit 7dcf9de. tt gives the typical corner in each
-range, and Worst and Where the worst value over the corners (and samples) that the row names.
-Every row that is missed or not built stands in ``signoff/pending`` with its reason.
+``signoff run signoff/rudder_slope.toml`` at commit c5b93fa (the CI run of that commit). tt gives
+the typical corner in each range, and Worst and Where the worst value over the corners (and
+samples) that the row names. Every row that is missed or not built stands in ``signoff/pending`` with its reason.
 
 ::
 
    | Row | Limit | tt | Worst | Where | Status |
    |---|---|---|---|---|---|
-   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.105 fast (4 samples give no value), 0.135 slow | 0.135 | tt slow | missed |
-   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.068 fast, 0.092 slow | 0.290; no value at ss_cold fast | ss_cold slow | missed |
-   | updown_mismatch: up/down slope mismatch | at most 2 % | 1.81 fast, 1.00 slow | 2.11; no value at ss_cold fast | ff_hot fast | missed |
-   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 8.7 fast, 2.8 slow | 8.7 | tt fast | met |
-   | wake_time: wake from power-down | at most 200 ns | 178 fast, 163 slow | 281; no value at ss_cold fast | ff_hot slow | missed |
-   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.50 | ff_hot | missed |
-   | supply_current: fast range, full activity | at most 4.5 mA | 3.51 | 3.51 | tt | met |
-   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.2 | 10.2 | tt fast | missed |
-   | function: burst after wake, tracking error | at most 2 % | 10.2 fast, 1.74 slow | 15.1; no value at ss_cold fast | ff_hot fast | missed |
-   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.3 fast, 60.3 slow | 53.6 | ff_hot fast | met |
+   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.098 fast, 0.081 slow | 0.098 | tt fast | met |
+   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed |
+   | updown_mismatch: up/down slope mismatch | at most 2 % | 0.17 fast, 0.40 slow | 1.46 | ss_cold slow | met |
+   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 5.9 fast, 3.4 slow | 7.0 | ss_cold fast | met |
+   | wake_time: wake from power-down | at most 200 ns | 198 fast, 191 slow | 315; no value at ss_cold fast | ff_hot slow | missed |
+   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.48 | ff_hot | missed |
+   | supply_current: fast range, full activity | at most 4.5 mA | 3.52 | 3.52 | tt | met |
+   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.96 | 10.96 | tt fast | missed |
+   | function: burst after wake, tracking error | at most 2 % | 10.96 fast, 1.75 slow | 15.2; no value at ss_cold fast | ff_hot fast | missed |
+   | cm_loop_phase_margin: common-mode loop | at least 45 deg | 57.4 fast, 61.7 slow | 52.3 | ff_hot fast | met |
    | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
    | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
    | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
 In the burst the slope settles within 1% 149 to 163 ns after en at every corner that gives a
-value, and the common mode enters the 3 mV band of its final value 117 to 178 ns after en at tt
-and ss_cold. At ff_hot the common mode moves with the signal during the sine (up to 28 mV in the
-fast range), so it stays in that band only from 230 ns (fast) and 281 ns (slow) after en. At
-ss_cold in the fast range the driver misses 2 GHz, and the burst has no turning points to
-measure.
+value, and the common mode sets the wake figure: it enters the 3 mV band of its final value 169
+to 198 ns after en at tt and ss_cold. During the sine the common mode moves with the signal (594
+to 603 mV at tt and 587 to 609 mV at ff_hot in the fast range), so at ff_hot it stays in that
+band only from 237 ns (fast) and 315 ns (slow) after en. At ss_cold in the fast range the driver
+misses 2 GHz, and the burst has no turning points to measure.
 
-The block testbenches at the crossed corners (ss at 1.32 V and ff at 1.08 V, at -20 and 85 C,
-with resistors and capacitors at the opposite extreme to the transistors) gave the following,
-on the circuits of commit b29e855, whose common-mode loop still precharged the outputs to
-mid-supply. The driver met 2 GHz at all four (200 to 219 ps clock to gate, at
-least 220 ps left), but leaked 2.1 uA at ff, 1.08 V and 85 C. The common-mode loop kept 53.5 to
-64.0 degrees in both ranges. The unit currents stayed within 53.9 to 56.3 uA with P and N within
-1.4%. The slow-range wake at ff with 1.08 V reached 1% slope only 212 to 218 ns after pd fell
-(vbn settles at 159 to 207 ns), which is listed in ``signoff/pending``.
+The block testbenches ran once more at the crossed corners (ss at 1.32 V and ff at 1.08 V, at
+-20 and 85 C, with resistors and capacitors at the opposite extreme to the transistors), with
+``signoff sim benches/blocks/blocks.toml`` on the circuits of commit c5b93fa (schematic; the
+fast-range runs of ``drift.sp``, ``cmloop.sp`` and ``wake.sp`` on the same circuits with the
+slow range's source drop still at 0.22 V, which does not reach the fast range, and ``driver.sp``
+on the driver as it stands since commit 7dcf9de). The driver meets 2 GHz at all four (190 to 210
+ps clock to gate, at least 230 ps left). The common-mode loop keeps 51.6 to 59.2 degrees in the
+fast range and 58.6 to 64.9 degrees in the slow range. The drift testbench gives 0.09 to 0.39
+mV per two clocks in the fast range (0.17 to 0.76% of the step). The wake testbench reaches a 1%
+slope 144 to 169 ns after pd falls in the fast range and 146 to 156 ns in the slow range. The
+slow-range wake at ff with 1.08 V took 212 to 218 ns before the slow range's source drop moved
+up from 0.15 V (the circuits of commit b29e855), and it is mended now. ``core_dc.sp`` prints
+tables and no figure, so those runs were not read, and the power-down testbench was not run at
+the crossed corners.
 
 .. figure:: inl_tt_fast.png
 
-   Outputs of the linearity testbench at tt in the fast range (schematic, the sign-off run at
-   commit 7dcf9de): the settled start, the alternation, then each code held while the outputs
+   Outputs of the linearity testbench at tt in the fast range (schematic, the CI run of commit
+   c5b93fa): the settled start, the alternation, then each code held while the outputs
    cross the window. Written by ``python3 -m model.plot``.
 
 .. figure:: burst_tt_slow.png
 
-   The burst at tt in the slow range (schematic, the sign-off run at commit 7dcf9de): wake from
+   The burst at tt in the slow range (schematic, the CI run of commit c5b93fa): wake from
    a supply ramp, ready, the alternation and the 200-clock sine, which tracks its ideal integral
-   within 1.74%. Written by ``python3 -m model.plot``.
+   within 1.75%. Written by ``python3 -m model.plot``.

@@ -126,10 +126,12 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
        spends the whole circuit budget, and the worst of 20 samples has about 7 dB more weight
        error, so model_sndr_mismatch would miss 42 dB.
      - serious
-     - Settled by measurement: over 20 mismatch samples at tt the pair (Ip + In)/2 spreads by
-       0.132% per unit in the fast range, and the encoder's SNDR with those weights alone is at
-       worst 46.4 dB (median 49.1 dB), so the array keeps its size for the locked fast-range row.
-       The slow range spreads by 0.206% and gives 42.1 dB at worst, short of the 47 dB stretch.
+     - Measured: over 20 mismatch samples at tt the pair (Ip + In)/2 spreads by 0.171% per unit
+       about its sample's mean in the fast range, and the encoder's SNDR with those weights alone
+       is at worst 42.6 dB (median 48.0 dB); on the circuits of commit 7dcf9de, with other samples
+       drawn, it was 0.132% and 46.4 dB. The array keeps its size until the model bench, with every
+       other error, decides. The slow range spreads by 0.239% and gives 40.4 dB at worst, short of
+       the 47 dB stretch.
      - ``matching.sp`` with ``model/matching.py`` (``make matching``); model_sndr_mismatch when
        the model exists
    * - 15

@@ -90,9 +90,12 @@ def summary(logs):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.matching")
     parser.add_argument("folder", help="the matching testbench's run folders, one per sample")
+    parser.add_argument("--samples", type=int, help="the number of samples that must be there")
     args = parser.parse_args(argv)
     logs = sorted(Path(args.folder).rglob("run.log"))
     try:
+        if args.samples is not None and len(logs) != args.samples:
+            raise MatchingError(f"{len(logs)} sample runs in {args.folder}, not {args.samples}")
         figures = summary(logs)
     except MatchingError as error:
         print(f"model.matching: {error}", file=sys.stderr)

@@ -61,3 +61,13 @@ def test_bad_logs_fail(tmp_path):
         read_sample(log)
     with pytest.raises(MatchingError, match="two samples"):
         summary([write_log(tmp_path / "c" / "run.log", np.full(7, 57.1), np.full(7, 57.1))])
+
+
+def test_main_refuses_a_missing_sample(tmp_path, capsys):
+    from model.matching import main
+    for index in (1, 2):
+        folder = tmp_path / f"tt_sample_{index}"
+        folder.mkdir()
+        (folder / "run.log").write_text("ip1_ua = 5.6e+01\n")
+    assert main([str(tmp_path), "--samples", "3"]) == 1
+    assert "2 sample runs" in capsys.readouterr().err

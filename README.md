@@ -24,23 +24,23 @@ fast ─> rs_sequencer        iref ─> rs_bias
 ## Results
 
 Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-`signoff run signoff/rudder_slope.toml` at commit 7dcf9de (the CI run of that commit, 42 minutes
-and 255 CPU-min on 8 cores). tt gives the typical corner in each range, and Worst and Where the
+`signoff run signoff/rudder_slope.toml` at commit c5b93fa (the CI run of that commit, 51 minutes
+and 305 CPU-min on 8 cores). tt gives the typical corner in each range, and Worst and Where the
 worst value over the corners (and samples) that the row names. Every row that is missed or not
 built stands in `signoff/pending` with its reason, and CI prints that list.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.105 fast (4 samples give no value), 0.135 slow | 0.135 | tt slow | missed |
-| slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.068 fast, 0.092 slow | 0.290; no value at ss_cold fast | ss_cold slow | missed |
-| updown_mismatch: up/down slope mismatch | at most 2 % | 1.81 fast, 1.00 slow | 2.11; no value at ss_cold fast | ff_hot fast | missed |
-| cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 8.7 fast, 2.8 slow | 8.7 | tt fast | met |
-| wake_time: wake from power-down | at most 200 ns | 178 fast, 163 slow | 281; no value at ss_cold fast | ff_hot slow | missed |
-| pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.50 | ff_hot | missed |
-| supply_current: fast range, full activity | at most 4.5 mA | 3.51 | 3.51 | tt | met |
-| function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.2 | 10.2 | tt fast | missed |
-| function: burst after wake, tracking error | at most 2 % | 10.2 fast, 1.74 slow | 15.1; no value at ss_cold fast | ff_hot fast | missed |
-| cm_loop_phase_margin: common-mode loop | at least 45 deg | 58.3 fast, 60.3 slow | 53.6 | ff_hot fast | met |
+| slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.098 fast, 0.081 slow | 0.098 | tt fast | met |
+| slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed |
+| updown_mismatch: up/down slope mismatch | at most 2 % | 0.17 fast, 0.40 slow | 1.46 | ss_cold slow | met |
+| cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 5.9 fast, 3.4 slow | 7.0 | ss_cold fast | met |
+| wake_time: wake from power-down | at most 200 ns | 198 fast, 191 slow | 315; no value at ss_cold fast | ff_hot slow | missed |
+| pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.48 | ff_hot | missed |
+| supply_current: fast range, full activity | at most 4.5 mA | 3.52 | 3.52 | tt | met |
+| function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.96 | 10.96 | tt fast | missed |
+| function: burst after wake, tracking error | at most 2 % | 10.96 fast, 1.75 slow | 15.2; no value at ss_cold fast | ff_hot fast | missed |
+| cm_loop_phase_margin: common-mode loop | at least 45 deg | 57.4 fast, 61.7 slow | 52.3 | ff_hot fast | met |
 | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
 | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
