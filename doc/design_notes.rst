@@ -494,6 +494,14 @@ Linearity sweeps short of the window in the fast range
    side's sources further into triode: with 0.30 V in both ranges the slow range read 0.146 LSB
    at tt against 0.092.
 
+Matching target stopping at the first range
+   ``make matching`` chained ``signoff sim`` and ``model.matching`` with ``&&``. The plan's
+   matching budget row of ``blocks.toml`` is missed (0.45% fast against 0.4%), so ``signoff sim``
+   exits non-zero even when every run gave its currents, and the target stopped after the fast
+   range without printing any figure. ``model.matching`` now runs after each ``signoff sim`` and
+   fails unless all 20 sample runs are there (``--samples 20``), and the budget row stands in
+   ``signoff/pending``.
+
 Measurements
 ------------
 
