@@ -34,10 +34,9 @@ $(PATTERNS): $(DEPS) model/*.py rtl/rs_sequencer.sv
 	$(PYTHON) -m model.patterns build/patterns
 	touch $@
 
-# slope linearity and common-mode excursion at tt in both ranges, with a plot of the outputs
+# slope linearity of the current path at tt in both ranges, with a plot of the outputs
 main: build
 	$(SIGNOFF) sim $(CONFIG) inl --corner tt --samples 0 --out build/main_inl
-	$(SIGNOFF) sim $(CONFIG) cmrand --corner tt --samples 0 --out build/main_cmrand
 	$(PYTHON) -m model.plot build/main_inl/spec/inl/tt_fast_1 build/inl_tt.png \
 	    --title "slope linearity, tt, fast range (schematic)"
 

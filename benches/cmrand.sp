@@ -1,20 +1,17 @@
-Rudder-Slope common-mode excursion: 200 clocks of the encoder's code for a band-limited random target
-.include ../spice/rs_bias.spice
-.include ../spice/rs_core.spice
-.include ../spice/rs_cmloop.spice
+Rudder-Slope common-mode excursion: wake, then 200 clocks of the encoder's code for a band-limited random target
+.include ../spice/rudder_slope.spice
 .include harness.spice
 
 .param fast=1
 .param tclk={fast > 0.5 ? 0.5n : 2n}
 .include $ROOT/build/patterns/cmrand.spice
 
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 0 20n {vdd})
+vclk clksrc 0 pulse(0 {vdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 vvcm vcmsrc 0 0.6
-xcore vdd pdsrc chsrc rcmsrc rdmsrc
-+ gpp4src gpn4src gnp4src gnn4src gpp2src gpn2src gnp2src gnn2src gpp1src gpn1src gnp1src gnn1src
-+ vcmsrc outp outn bench_core
+xsys vdd clksrc code2 code1 code0 validsrc ensrc vcmsrc ready outp outn bench_system
 
-.tran 5p {t_stop} 0 {tclk/4}
+.tran 5p {t_stop} 0 {tclk/10}
 
 .control
 set wr_singlescale

@@ -96,12 +96,34 @@ Ports
 Code timing
 -----------
 
-d[2:0] and valid are sampled together on the rising clock edge. They are expected to change at
-the falling edge and must hold until the retiming latch has closed, about 220 ps after the rising
-edge at tt and 340 ps at ss_cold (``driver.sp``). The switch gates move a fixed latency after the
-edge (149 to 203 ps at ff_hot and tt, ``driver.sp``). The two gates of a pair cross within
-1 ps of the same latency in both directions, because a skew between them makes the output drift
-(see the design notes).
+d[2:0] and valid are sampled together on the rising clock edge. Master latches take them while
+the clock is low, and slave latches pass them to the switch gates while it is high. The code is
+meant to change at the falling edge, inside the window below, at the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - d and valid may change from
+     - and must be stable before the next rising edge by
+   * - fast (2 GHz)
+     - 150 ps after the rising edge
+     - 225 ps
+   * - slow (500 MHz)
+     - 250 ps after the rising edge
+     - 300 ps
+
+Inside the window every switch gate reaches its level, and the gate latency and the skew between
+the up and down crossings of a pair stay within 2 ps of those of a code that changes at the
+falling edge. The window comes from ``driver.sp`` (schematic) with the code and valid edges moved
+from the falling edge in steps of 25 to 100 ps, driven through 200 ohm with 30 ps edges: at tt,
+ss_cold, ss with 1.08 V and 85 C, and ff_hot in the fast range, and at the two ss corners in the
+slow range. The two ss corners set both ends. In that testbench the code at every edge differs
+from the value that the neutral alternation would give, so an edge at which valid changes late
+shows as a wrong level. The switch gates move 140 ps (ff_hot) to 306 ps (ss_cold) after the
+rising edge. The two gates of a pair cross at the same latency in both directions within 0.95 ps
+in the fast range and 0.73 ps in the slow range at the nine corners run, because a skew between
+the directions makes the output drift (see the design notes).
 
 The first honoured code is the one presented with valid high on the first rising edge after
 ready has risen. Until then every quad is neutral and the outputs are equalized, and both return
@@ -112,12 +134,13 @@ Wake-up and power-down
 ----------------------
 
 en enables the clock through a latch that opens only while the clock is low, so a running clock
-reaches three gates while en is low. After en rises, two flops synchronize it and a divide-by-4
+reaches two gates while en is low. After en rises, two stages synchronize it and a divide-by-4
 starts the sequencer tick (2 ns fast, 8 ns slow). The sequencer latches fast and powers the bias
 up with its fast-charge path (CHARGE). The cascode gate lines are lifted capacitively and preset,
 so the array turns on inside CHARGE. SETTLE releases the common-mode loop while every quad stays
 neutral and alternates its P select each clock, so that every switch path carries current before
-ready. ready rises at the end of SETTLE.
+ready. ready rises one clock after the end of SETTLE, when the driver has taken the end of
+neutral.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +162,8 @@ ready. ready rises at the end of SETTLE.
      - ready high, codes honoured while valid is high
 
 The wake budget, from en to the first honoured edge, is counted in whole clocks and ticks. The
-synchronizer and the divider's first count take four clocks, and one tick arms the sequencer.
+synchronizer and the divider's first count take four clocks, one tick arms the sequencer, and the
+driver takes the end of neutral one clock before it raises ready.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +183,15 @@ synchronizer and the divider's first count take four clocks, and one tick arms t
    * - SETTLE
      - 64 ns
      - 64 ns
+   * - neutral request and ready in the driver
+     - 0.5 ns
+     - 2 ns
    * - en to the first honoured edge
-     - 148 ns
-     - 160 ns
+     - 148.5 ns
+     - 162 ns
    * - margin to the 200 ns limit
-     - 52 ns
-     - 40 ns
+     - 51.5 ns
+     - 38 ns
 
 Measured in ``wake.sp`` (bias, core and common-mode loop with the sequencer's timing from
 sources, schematic, the circuits of commit c5b93fa; the fast-range runs with the slow range's
@@ -181,8 +208,8 @@ Usage rules
   takes effect at the next wake.
 - A clock that stops while en is high is a usage error: the held code integrates into a rail
   until en falls. en low still powers the DAC down without a clock.
-- valid must stay low until the user's first code, and d and valid must hold through the
-  retiming latch as given under code timing.
+- valid must stay low until the user's first code, and d and valid may change only inside the
+  window given under code timing.
 
 Unit matching
 -------------

@@ -218,11 +218,10 @@ Common-mode excursion after CHARGE
    settles the common mode but misses the wake-up limit; see ``signoff/pending``.
 
 Kit flip-flops too slow at ss_cold
-   The second driver retimes every gate line with a kit flip-flop (``sg13g2_dfrbpq``), which
-   works at tt and ff_hot in both ranges and at ss_cold in the slow range. At ss_cold the
-   flip-flop alone takes 300 to 330 ps from clock to output, so at 2 GHz the gates never settle
-   within a period (``driver_ss_cold.sp``). A faster retime stage is still to be designed; a
-   custom flip-flop tried on the way did not switch at ss_cold either.
+   A driver that retimed every gate line with a kit flip-flop (``sg13g2_dfrbpq``) worked at tt and
+   ff_hot in both ranges and at ss_cold in the slow range. At ss_cold the flip-flop alone takes 300
+   to 330 ps from clock to output, so at 2 GHz the gates never settled within a period. The driver
+   now uses hand-written latches.
 
 Clock gate from a two-input NAND
    A ``sg13g2_nand2_2`` and ``sg13g2_inv_8`` clock gate delayed the gated clock by 156 ps,
@@ -257,7 +256,9 @@ Latch pulse too slow at ss_cold, 2 GHz
    The pulse starts about 157 ps after the clock edge and ends about 110 ps after the falling
    edge, while the next code reaches the latch 150 to 200 ps after the falling edge, so at
    ss_cold and 2 GHz the latch cannot both finish its write and close in time (``driver.sp``).
-   The driver works at 500 MHz at every corner and at 2 GHz at tt and ff_hot. Still open.
+   The driver worked at 500 MHz at every corner and at 2 GHz at tt and ff_hot. The pulsed latch
+   was replaced by master and slave latches, see "Driver missing 2 GHz with ss transistors at
+   1.08 V".
 
 Second driver round at ss_cold, 2 GHz
    A retiming latch open while the clock is low, with clocked gate drivers and no pulse, met the
@@ -271,6 +272,70 @@ Longer channels do not cut NMOS leakage
    At ff and 85 C an off sg13_lv_nmos leaks 1.9 nA per um at l = 0.13 um, 8.4 nA at 0.26 um and
    13 nA at 0.5 um, while a PMOS falls from 4.3 to 0.33 nA per um. Long channels help the
    power-down current only on the PMOS side.
+
+Driver missing 2 GHz with ss transistors at 1.08 V
+   At ss with 1.08 V, at -20 and at 85 C, the pulsed driver failed 123 and 107 checks of
+   ``driver.sp`` in the fast range, and the whole circuit never reached a working burst there.
+   Three causes were found on the waveforms. The divide-by-2 flop (a 0.3 um master pass gate into
+   a doubled inverter) missed its level every third edge, so the tick ran at 3 ns and ready rose
+   222 ns after en. pkb rose through a 6 um PMOS, so the latch pulse ended about 470 ps after the
+   rising edge, after the next code had reached the latch. The neutral toggle reached the latches
+   through two buffers, the select gate and two inverters, about 700 ps after its edge, inside
+   the next pulse, so the P and N pairs took different values. A 24 um pkb pull-up and a divider
+   master that scales with the flop fixed the first two. The third is general: a signal launched
+   by a clock edge must land between two pulses at every corner, and its arrival moves by about
+   2.5 times from ff_hot to ss_cold while the gap at ss_cold holds about two gate delays.
+   Pulsed-latch variants with a toggle flop on the pulse, toggle lines shut during the pulse and a
+   latch on the requests passed every corner in the end, but left 5 to 6 ps between the up and
+   down crossings at ss with 1.08 V and drew 2.9 mA at tt, so they were not taken. The driver now
+   retimes with master and slave latches, see the next entries.
+
+Master and slave retiming
+   Every select gate feeds master latches that are open while the clock is low, and slave
+   latches (clocked inverters) that are open while it is high drive the gate inverters. Whatever
+   moves after a rising edge waits at a shut master until the falling edge, so no path races the
+   slave. Failures on the way (``driver.sp``, fast range): with one master node feeding both
+   halves of a pair, the opening slave kicked px, and the kick reached py through the floating
+   master node, 6 to 10 ps between the up and down crossings at tt; each half now has its own
+   master. With the N pair's gate lines driven through 2.4 um pass gates, ck and ckb carried so
+   much gate that ck lagged clk by about 200 ps at ss_cold and the slave opened after its data
+   had gone; the N side now has clocked inverters into small nodes and gate inverters as the P
+   side has. With the masters' NMOS on ckb, a master opened while its slave was still shutting and
+   ss_cold failed 18 to 79 checks; it now opens on ckm, one inverter after ck. With the gate-line
+   input of a select gate next to its output, code edges coupled into the gate lines and the
+   pairs crossed 2 ps apart in the two directions at ss; the gate-line and nel devices now sit at
+   the rails.
+
+Neutral alternation from each pair's own gate
+   While neutral, each select gate now reads its own pair's gate line instead of a common toggle,
+   so the pair takes the other output at every clock. The gate line moves only while the masters
+   are shut, so the loop cannot race. Reading the latch node through a pass gate instead shared
+   its charge with a node held by 0.15 um keepers and left it half way. The latches came up from
+   the operating point with both nodes at 0.47 V, so each bit's latch is now set while en is low
+   (see the next entry) and every bit starts neutral in the same state.
+
+valid behind the neutral select at ss with 1.08 V
+   ``driver.sp`` could not see when valid took effect: its code and the neutral alternation gave
+   the same select at every edge, so an edge that took the alternation instead of the code passed.
+   With the code on the other parity, valid failed at ss_cold and at ss with 85 C at every edge
+   where it moved: valid went through nel and nelb, three gates before the masters, and rising it
+   came after them, falling it left the pair on the last code. valid and run now enter the code
+   branch of each select gate directly, and the gate that forms nel and the neutral branch of the
+   select gates are stronger. A PMOS that set sb while en was low fought the keeper whenever the
+   pair was left on the other side, and drew 230 to 470 uA in power-down in the slow range (the
+   same testbench); an NMOS on sa now sets the state and overpowers the keeper.
+
+End of neutral against ready at ss_cold
+   In the whole-circuit burst at ss_cold (fast range) the first honoured code came one clock after
+   the one that ready and valid name (``burst.sp``): the sequencer's requests reach the driver late
+   in the clock there, and a NOR of the two requests in front of the neutral flop alone pushed
+   it past the edge at which the ready flop took its request. With the neutral request flopped
+   beside ready, the first code was taken half way instead (steps of -52 mV where +70 mV were
+   due), because the end of neutral and valid then reach the select gates in the same clock, and
+   the path from the request flop through nel and nelb is only just in time at ss_cold. ready is
+   now taken from the neutral flop one edge later, so the end of neutral has settled a clock
+   before the first code that ready names, which moves valid alone. The sequencer's reset_dm and
+   ready equal or follow its neutral request and are no longer brought out.
 
 Common-mode loop
 ----------------
@@ -386,6 +451,18 @@ Reference kick read as excursion
    reference switch kicks that pin by about 100 mV for 0.3 ns behind its 20 kohm source, and the
    excursion read 96 to 103 mV at tt while the outputs moved 12 mV. The testbench now compares
    the common mode with the reference at the source, which is the system's vcm.
+
+Core testbenches hid the driver
+   cm_excursion came from ``cmrand.sp`` on the current path without driver and sequencer, so it
+   read 7.0 mV at ss_cold in the fast range while the whole circuit there did not run its code.
+   ``cmrand.sp`` now wakes the whole circuit and plays its 200 clocks through the driver: before
+   the driver was mended it read 79.0 mV at ss_cold in the fast range.
+
+Burst without turning points gave no figure
+   At ss_cold in the fast range the broken driver left the alternation without turning points,
+   and the burst printed no figure at all, which read as "no value" rather than as a failure. The
+   tracking now falls back to the delay at which the sine fits best, the least error that any
+   delay allows, and printed 332.6% there before the driver was mended (``burst.sp``).
 
 Whole circuit at 2 GHz after the driver rebuild
    With 572 MOS the burst deck still costs about 4 CPU-s per simulated ns at tt in the fast range
@@ -510,6 +587,13 @@ Tracking sampled at the turning points
    corners as error: a 30 ps first-order lag gave 0.61% and a 60 ps lag 1.22% in the fast range,
    with no error in the integral itself. The output is now sampled half a clock after each
    turning point and compared with the ideal integral at the same instant.
+
+First honoured step judged against the ideal step
+   The check that the output first steps on the clock that ready and valid name compared that
+   step with the ideal 100 mV of code 7, within half of it. At ss_cold in the fast range the slope
+   runs at 0.71 of nominal and the turns are rounded, so a right first step of 47 mV, beside
+   alternation steps of 44 mV, read as a wrong clock and the wake had no figure (``burst.sp``).
+   The step and the one before it are now judged at the gain that the sine's fit gives.
 
 Wake step rule failing on its own last step
    The last step of the alternation ends on the corner into the sine, which rounds differently

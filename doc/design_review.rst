@@ -12,7 +12,8 @@ the block testbenches of that time), and findings 29 to 42 from a review of the 
 architecture (the regulated cascode lines as built, the lean driver, the wake sequence and the
 two-stage common-mode amplifier) by a reviewer who was given only the specification and a short
 description of the changed design. That reviewer worked cases by hand and with small ngspice
-decks of unit devices, the output stacks, the trim leg and the kit latch.
+decks of unit devices, the output stacks, the trim leg and the kit latch. Finding 43 comes from
+runs of the whole circuit and of the driver testbench at ss with 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +274,8 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - With valid retimed by the same edge as d, the first code presented with valid is lost and the code
        after valid falls is honoured.
      - serious
-     - valid is resolved with d before the retiming latch, and reset_dm is one flop on reset_dm_req or not
-       valid, so it changes on the same edge as the gates.
+     - valid is resolved with d before the retiming latches, and reset_dm is one flop on the same neutral
+       select that the latches take, so it changes on the same edge as the gates.
      - ``driver.sp`` (valid checks at every edge); burst (honoured clock against ready and valid)
    * - 32
      - During reset_cm the sense node sits at vdd/2 against vcm, so an amplifier with integral action winds
@@ -288,7 +289,7 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
    * - 33
      - A driver of kit flip-flops cannot meet 250 MOS, and the whole circuit would pass 600.
      - serious
-     - Hand-written flops and latches: rs_driver 264, whole circuit 572.
+     - Hand-written flops and latches: rs_driver 288, whole circuit 600.
      - MOS count in the closing note
    * - 34
      - At 600 MOS the fast burst costs about 18 CPU-min and the slow burst is not costed, so the six burst
@@ -320,8 +321,8 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
    * - 38
      - A neutral state taken as d xor neutral on the N pair does not follow a P select that alternates.
      - minor
-     - Both selects come from one source, the code or the toggle while neutral, with the N pair on the
-       output that the P pair feeds.
+     - Both selects come from one source, the code or while neutral the P pair's own gate line, with the
+       N pair on the output that the P pair feeds.
      - ``driver.sp`` (neutral alternation checks)
    * - 39
      - A change of fast while in RUN would switch the bias currents fourfold with ready high.
@@ -349,3 +350,9 @@ decks of unit devices, the output stacks, the trim leg and the kit latch.
      - The lines are lifted capacitively and preset during CHARGE instead of slewed by the loops (finding
        21).
      - ``wake.sp``
+   * - 43
+     - At ss with 1.08 V the driver missed 2 GHz, hidden by core-only benches.
+     - serious
+     - Master and slave latches, Johnson divider, neutral read off each pair; cmrand runs the whole
+       circuit.
+     - ``driver.sp`` at nine corners; cmrand, burst

@@ -146,9 +146,10 @@ def ready_time(wave, pattern):
     return rise
 
 
-def honoured_clock(wave, diff, pattern, delay):
+def honoured_clock(wave, diff, pattern, delay, gain=1.0):
     """First clock whose code is honoured by the pin rule (valid high at the edge, ready risen
-    before it), checked against the output: no step before it, a step of its code's size on it."""
+    before it), checked against the output: no step before it, a step of its code's size on it,
+    both at the gain that the sine's fit gives (the slope's own scale)."""
     tclk = pattern["tclk"]
     rise = ready_time(wave, pattern)
     after_ready = math.floor(rise / tclk - 0.5) + 1
@@ -158,7 +159,7 @@ def honoured_clock(wave, diff, pattern, delay):
 
     samples = wave.at(diff, edge(np.arange(first - 1, first + 2), tclk) + delay)
     before, step = np.diff(samples)
-    expected = 2 * UNIT_V * slope_units(pattern["codes"][first])
+    expected = gain * 2 * UNIT_V * slope_units(pattern["codes"][first])
     if abs(before) > 0.25 * abs(expected) or abs(step - expected) > 0.5 * abs(expected):
         raise MeasureError(f"output steps {before * 1e3:.1f} and {step * 1e3:.1f} mV about clock {first}, "
                            f"where ready and valid make it the first honoured clock ({expected * 1e3:.1f} mV)")
@@ -274,18 +275,45 @@ def tracking(wave, diff, pattern, delay):
     return 100 * math.sqrt(np.mean(residual ** 2)) / full_scale_rms, float(gain)
 
 
+def best_delay(wave, diff, pattern, points=100):
+    """Delay after the rising edge, within one clock, at which the sine tracks its ideal integral
+    best. It stands in for the turning delay when the alternation has no clean turning points,
+    so the tracking error given then is the least that any delay allows."""
+    grid = np.arange(points) * pattern["tclk"] / points
+    errors = []
+    for delay in grid:
+        try:
+            errors.append(tracking(wave, diff, pattern, delay)[0])
+        except MeasureError:
+            errors.append(math.inf)
+    if not np.isfinite(errors).any():
+        raise MeasureError("the sine runs against its code at every delay")
+    return float(grid[int(np.argmin(errors))])
+
+
 def burst(wave, pattern):
     """Wake time and tracking of the burst. Each figure stands alone: a wake that never meets its
-    rule leaves wake_ns out (with the reason in the returned errors) but the tracking is kept."""
+    rule, or a first honoured clock that does not match the pattern, leaves wake_ns out (with the
+    reason in the returned errors), and an alternation with no clean turning points leaves the
+    tracking to the best delay; the tracking is kept in every case."""
     diff = wave.column("outp") - wave.column("outn")
-    delay = turning_delay(wave, diff, pattern)
-    honoured_clock(wave, diff, pattern, delay)
+    wave.column("ready")
+    errors = []
+    try:
+        delay = turning_delay(wave, diff, pattern)
+    except MeasureError as error:
+        delay = None
+        errors.append(f"tracking at the best delay: {error}")
+    if delay is None:
+        delay = best_delay(wave, diff, pattern)
 
     track, gain = tracking(wave, diff, pattern, delay)
     figures = {"track_pct": track, "gain_fit": gain, "delay_ps": delay * 1e12}
-    errors = []
     en_time = pattern["t_en"] + EN_CROSSING
     try:
+        if errors:
+            raise MeasureError("the alternation has no turning points to judge the wake by")
+        honoured_clock(wave, diff, pattern, delay, gain)
         slope_time = wake_slope_time(wave, diff, pattern, delay)
         cm_time = wake_cm_time(wave, pattern, en_time)
     except MeasureError as error:

@@ -18,6 +18,9 @@ COUNT_NAMES = ("CHARGE_FAST", "CHARGE_SLOW", "SETTLE_FAST", "SETTLE_SLOW")
 # divider's first count, taken from the driver's simulation
 SYNC_CLOCKS = 4
 CLOCKS_PER_TICK = 4
+# the driver flops the neutral request at the edge after the sequencer moves it and takes ready
+# from that flop one edge later, so the first honoured code comes one clock after SETTLE ends
+READY_CLOCKS = 1
 
 EDGE = 30e-12
 # en rises 5 ns after the supply ramp ends
@@ -57,13 +60,13 @@ PD_TIMES = {"t_clock_on": PD_SETTLE - 70e-9, "t_first": PD_SETTLE, "t_wake": PD_
             "t_clock_stop": PD_SETTLE + 30e-9, "t_en_fall": PD_SETTLE + 35e-9,
             "t_stop": 2 * PD_SETTLE + 35e-9}
 
-# core benches (inl, cmrand) hold neither driver nor sequencer. They start settled, from the
+# the core bench (inl) holds neither driver nor sequencer. It starts settled, from the
 # operating point of the reset state with the bias up, release reset_cm at once, and give the
 # common-mode loop the sequencer's SETTLE count before ready. The switch gates come from kit
 # inverters with the driver's clock-to-gate latency, every switch turning on 25 ps before its
 # partner turns off, and the quads alternate in the neutral state for the last clocks before
 # ready as the driver's do.
-CORE_BENCHES = ("inl", "cmrand")
+CORE_BENCHES = ("inl",)
 CORE_RCM_RELEASE = 2e-9
 WARM_CLOCKS = 16
 GATE_LATENCY = 150e-12
@@ -120,7 +123,7 @@ def first_honoured(n_en, fast, counts=None):
         settle = counts["SETTLE_" + suffix]
     except KeyError as error:
         raise PatternError(f"count {error.args[0]} missing") from None
-    return n_en + SYNC_CLOCKS + CLOCKS_PER_TICK * (1 + charge + settle)
+    return n_en + SYNC_CLOCKS + CLOCKS_PER_TICK * (1 + charge + settle) + READY_CLOCKS
 
 
 def _margin(count):

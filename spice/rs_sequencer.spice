@@ -1,5 +1,5 @@
-.subckt rs_sequencer vdd vss tick en_sync rst_n fast pd_int charge reset_cm reset_dm_req neutral_req
-+ ready fast_q
+.subckt rs_sequencer vdd vss tick en_sync rst_n fast pd_int charge reset_cm neutral_req
++ fast_q
 
 * inputs into the event domain
 * equal thresholds, so an input edge never passes through an unknown state
@@ -21,13 +21,12 @@ aout [pd_e charge_e reset_cm_e reset_dm_e neutral_e ready_e fast_q_e]
 + [pd_a charge_a reset_cm_a reset_dm_a neutral_a ready_a fast_q_a] rs_sequencer_out
 .model rs_sequencer_out dac_bridge out_low=0 out_high=1.32 out_undef=0.6 t_rise=20p t_fall=20p
 
-* output drivers
+* output drivers; the model's reset_dm and ready follow its neutral request, from which the
+* driver makes both, so only that one leaves
 xbpd pd_int pd_a vdd vss sg13g2_buf_2
 xbcharge charge charge_a vdd vss sg13g2_buf_2
 xbcm reset_cm reset_cm_a vdd vss sg13g2_buf_2
-xbdm reset_dm_req reset_dm_a vdd vss sg13g2_buf_2
 xbneutral neutral_req neutral_a vdd vss sg13g2_buf_2
-xbready ready ready_a vdd vss sg13g2_buf_2
 xbfast fast_q fast_q_a vdd vss sg13g2_buf_2
 
 .ends

@@ -6,9 +6,9 @@
 
 .subckt rudder_slope vdd vss iref vcm clk d2 d1 d0 valid fast en rst_n ready outp outn
 
-xseq vdd vss tick en_sync rst_n fast pd_int charge reset_cm reset_dm_req neutral_req ready_req fast_q rs_sequencer
+xseq vdd vss tick en_sync rst_n fast pd_int charge reset_cm neutral_req fast_q rs_sequencer
 
-xdrv vdd vss clk en d2 d1 d0 valid neutral_req reset_dm_req ready_req tick en_sync reset_dm ready
+xdrv vdd vss clk en d2 d1 d0 valid neutral_req tick en_sync reset_dm ready
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 rs_driver
 
 xbias vdd vss iref pd_int charge fast_q vbp vcp vbn vcn vbc rs_bias

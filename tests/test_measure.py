@@ -188,18 +188,74 @@ def test_honoured_clock_follows_ready_and_valid():
     wave, pattern = burst_case(ready_rise=early)
     assert burst_figures(wave, pattern)["track_pct"] < 1e-4
 
-    # ready after the edge on which the output first moved
+    # ready after the edge on which the output first moved: no wake, the tracking stays
     late = edge(pattern_first(), 0.5e-9) + 0.1e-9
     wave, pattern = burst_case(ready_rise=late)
-    with pytest.raises(MeasureError, match="first honoured"):
-        burst_figures(wave, pattern)
+    figures, errors = burst(wave, pattern)
+    assert "wake_ns" not in figures and figures["track_pct"] < 1e-4
+    assert len(errors) == 1 and "first honoured" in errors[0]
+
+
+def test_first_step_judged_at_the_fitted_gain():
+    # a slope 45% of nominal, as the fast range runs at the slow corner with rounded turns:
+    # the first honoured step is 45 mV of the ideal 100 and still counts as that code's step
+    wave, pattern = burst_case(gain=0.45)
+    figures = burst_figures(wave, pattern)
+    assert figures["gain_fit"] == pytest.approx(0.45, abs=1e-6)
+    assert "wake_ns" in figures
+
+    # the same slope, honoured one clock late, still fails
+    figures, errors = burst(wave, dict(pattern, n_first=pattern["n_first"] + 1))
+    assert "wake_ns" not in figures and "first honoured" in errors[0]
 
 
 def test_output_moving_before_its_clock_fails():
     wave, pattern = burst_case()
     pattern = dict(pattern, n_first=pattern["n_first"] + 1)
-    with pytest.raises(MeasureError, match="first honoured"):
-        burst_figures(wave, pattern)
+    figures, errors = burst(wave, pattern)
+    assert "wake_ns" not in figures
+    assert len(errors) == 1 and "first honoured" in errors[0]
+
+
+def flat_alternation(wave, pattern):
+    """The same run with the output held through the alternation, as when the switch gates do
+    not follow the code there."""
+    tclk = pattern["tclk"]
+    time = wave.time
+    held = (time > edge(pattern["alt_first"] - 1, tclk)) & (time < edge(pattern["alt_last"] + 1, tclk))
+    data = wave.data.copy()
+    for index in (1, 2):
+        data[held, index] = np.interp(edge(pattern["alt_first"] - 1, tclk), time, wave.data[:, index])
+    return Wave(wave.names, data)
+
+
+@pytest.mark.parametrize("delay", [0.12e-9, 0.37e-9])
+def test_tracking_at_best_delay_without_turning_points(delay):
+    wave, pattern = burst_case(delay=delay, gain=0.9)
+    figures, errors = burst(flat_alternation(wave, pattern), pattern)
+    assert "wake_ns" not in figures
+    assert figures["delay_ps"] == pytest.approx(delay * 1e12, abs=5.1)
+    assert figures["gain_fit"] == pytest.approx(0.9, abs=0.01)
+    assert figures["track_pct"] < 0.5
+    assert len(errors) == 2 and "turning point" in errors[0] and "no wake_ns" in errors[1]
+
+
+def test_broken_burst_gives_failing_tracking():
+    # an output that integrates another code than its own: no turning points, and the least
+    # error over every delay is still far above the limits
+    wave, pattern = burst_case()
+    other = dict(pattern, codes=list(np.roll(pattern["codes"], 12)))
+    broken = flat_alternation(*burst_case(delay=0.2e-9)[:1], pattern)
+    figures, errors = burst(broken, other)
+    assert "wake_ns" not in figures
+    assert figures["track_pct"] > 50
+
+
+def test_burst_against_its_code_at_every_delay_fails():
+    wave, pattern = burst_case()
+    swapped = Wave(["time", "v(outp)", "v(outn)", "v(ready)"], wave.data[:, [0, 2, 1, 3]])
+    with pytest.raises(MeasureError, match="against its code"):
+        burst(flat_alternation(swapped, pattern), pattern)
 
 
 def pattern_first():

@@ -10,7 +10,7 @@ from model.encoder import encode, integral
 from model.patterns import PatternError, build, first_honoured, json_text, read_counts, spice_text, write_all
 
 COUNTS = {"CHARGE_FAST": 20, "CHARGE_SLOW": 5, "SETTLE_FAST": 50, "SETTLE_SLOW": 13}
-FIRST = {"fast": 50 + 4 + 4 * 71, "slow": 13 + 4 + 4 * 19}
+FIRST = {"fast": 50 + 4 + 4 * 71 + 1, "slow": 13 + 4 + 4 * 19 + 1}
 
 
 def pwl_points(text, name):
@@ -33,8 +33,8 @@ def decoded_codes(text, tclk, count):
 
 
 def test_first_honoured_from_explicit_counts():
-    assert first_honoured(80, True, COUNTS) == 80 + 4 + 4 * (1 + 20 + 50)
-    assert first_honoured(20, False, COUNTS) == 20 + 4 + 4 * (1 + 5 + 13)
+    assert first_honoured(80, True, COUNTS) == 80 + 4 + 4 * (1 + 20 + 50) + 1
+    assert first_honoured(20, False, COUNTS) == 20 + 4 + 4 * (1 + 5 + 13) + 1
     with pytest.raises(PatternError):
         first_honoured(80, True, {"CHARGE_FAST": 20})
 
@@ -115,7 +115,9 @@ def test_burst_codes():
 def test_cmrand_codes():
     pattern = build("cmrand", "slow", COUNTS)
     first, last = pattern["random_first"], pattern["random_last"]
-    assert (first, last) == (4 * 13, 4 * 13 + 199)
+    # the whole circuit wakes from en first, as in the burst
+    assert (first, last) == (FIRST["slow"], FIRST["slow"] + 199)
+    assert pattern["t_en"] == pytest.approx(pattern["n_en"] * 2e-9 + 0.5e-9)
     assert pattern["valid"][first - 1:first + 1] == [0, 1]
     codes = np.array(pattern["codes"][first:last + 1])
     assert np.max(np.abs(integral(codes))) <= FS

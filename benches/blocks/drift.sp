@@ -40,7 +40,7 @@ rd2 codesrc d2 200
 rd1 codesrc d1 200
 rd0 codesrc d0 200
 
-xdrv vdd 0 clk en d2 d1 d0 valid tied tied tied tick en_sync reset_dm ready
+xdrv vdd 0 clk en d2 d1 d0 valid tied tick en_sync reset_dm ready
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 rs_driver
 xbias vdd 0 iref pd charge fast_q vbp vcp vbn vcn vbc rs_bias
 xcore vdd 0 vbp vcp vbn vcn vtrim pd charge fast_q

@@ -2,6 +2,9 @@ rs_driver: wake, neutral toggle, valid gating, ready, gate timing with every bit
 
 .param fast=1
 .param tclk={fast > 0.5 ? 0.5n : 2n}
+* code and valid edges move by code_shift from the falling clock edges, to find the window
+* in which they may change
+.param code_shift=0
 .csparam tclk={tclk}
 .csparam vsup={vdd}
 
@@ -13,14 +16,17 @@ vxn xn 0 0.25
 vnw nwell 0 {vdd}
 
 * stimulus through 200 ohm with 30 ps edges; edge k of clk crosses half supply at k*tclk
-* d flips at every falling edge, so every bit toggles at every rising edge (code 7 at odd edges)
+* d flips at every falling edge, so every bit toggles at every rising edge (code 7 at even
+* edges); the neutral alternation starts from p select 0 at edge 3, so its p select is 1 at odd
+* edges, the opposite of the code's, and an edge that takes the wrong one shows
 * en rises early in the low phase before edge 3 and falls after edge 24
-* the requests move 0.4 period after edge 9 and return to their OFF levels after en falls,
+* the neutral request moves 0.4 period after edge 9 and returns to its OFF level after en falls;
+* the driver takes it at edge 10, so the quads leave neutral at edge 11, and ready rises at edge 11
 * valid is high from edge 12 to 19 and from edge 22
 vclk clk_src 0 pulse(0 {vdd} {tclk-15p} 30p 30p {tclk/2-30p} {tclk})
 rclk clk_src clk 200
 * the code stops at 0 with en, as in power-down
-vd d_run 0 pulse(0 {vdd} {tclk/2-15p} 30p 30p {tclk-30p} {2*tclk})
+vd d_run 0 pulse(0 {vdd} {1.5*tclk-15p+code_shift} 30p 30p {tclk-30p} {2*tclk})
 vdgate d_gate 0 pwl(0 1 {24.5*tclk} 1 {24.5*tclk+30p} 0)
 bd d_src 0 v=v(d_run)*v(d_gate)
 rd2 d_src d2 200
@@ -28,16 +34,14 @@ rd1 d_src d1 200
 rd0 d_src d0 200
 ven en_src 0 pwl(0 0 {2.55*tclk} 0 {2.55*tclk+30p} {vdd} {24.7*tclk} {vdd} {24.7*tclk+30p} 0)
 ren en_src en 200
-vvalid valid_src 0 pwl(0 0 {11.5*tclk} 0 {11.5*tclk+30p} {vdd} {19.5*tclk} {vdd} {19.5*tclk+30p} 0
-+ {21.5*tclk} 0 {21.5*tclk+30p} {vdd})
+vvalid valid_src 0 pwl(0 0 {11.5*tclk+code_shift} 0 {11.5*tclk+30p+code_shift} {vdd}
++ {19.5*tclk+code_shift} {vdd} {19.5*tclk+30p+code_shift} 0
++ {21.5*tclk+code_shift} 0 {21.5*tclk+30p+code_shift} {vdd})
 rvalid valid_src valid 200
 vreq req_src 0 pwl(0 {vdd} {9.4*tclk} {vdd} {9.4*tclk+30p} 0 {25.2*tclk} 0 {25.2*tclk+30p} {vdd})
 rneutral req_src neutral_req 200
-rresetdm req_src reset_dm_req 200
-vrdy rdy_src 0 pwl(0 0 {9.4*tclk} 0 {9.4*tclk+30p} {vdd} {25.2*tclk} {vdd} {25.2*tclk+30p} 0)
-rready rdy_src ready_req 200
 
-xdut vdd vss clk en d2 d1 d0 valid neutral_req reset_dm_req ready_req tick en_sync reset_dm ready
+xdut vdd vss clk en d2 d1 d0 valid neutral_req tick en_sync reset_dm ready
 + gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1 rs_driver
 
 * switch gates as in rs_quad, channels held at the switch node levels, plus 5 fF of wire per unit
@@ -68,7 +72,7 @@ xwrdm reset_dm vss cparasitic c=20f
 xwclk clk vss cparasitic c=5f
 
 .control
-save clk tick en_sync reset_dm ready xdut.gclk i(vdd)
+save clk tick en_sync reset_dm ready xdut.ck i(vdd)
 save gpp4 gpn4 gnp4 gnn4 gpp2 gpn2 gnp2 gnn2 gpp1 gpn1 gnp1 gnn1
 let per = tclk
 let tstop = 36*per
@@ -82,15 +86,16 @@ let lo = 0.1*vdd
 let fails = 0
 
 * levels 0.2 period before each following edge, from the first gated edge (3) to edge 23
+* while neutral the p selects of all bits alternate in step every clock, from the first gated edge
 let sprev = -1
 let nprev = 0
 let k = 3
 while k le 23
   let t_s = (k+0.8)*per
-  let vd = (k - 2*floor(k/2))
+  let vd = 1 - (k - 2*floor(k/2))
   let vv = ((k ge 12) & (k le 19)) | (k ge 22)
-  let neu = (k le 9) | (1 - vv)
-  let rdyx = (k ge 10)
+  let neu = (k le 10) | (1 - vv)
+  let rdyx = (k ge 11)
   let bad = 0
   let sv = -1
   foreach b 4 2 1
@@ -116,8 +121,7 @@ while k le 23
     let wrong = wrong + n*(g_nn lt hi) + (1-n)*(g_nn gt lo) + n*(g_np gt lo) + (1-n)*(g_np lt hi)
     let bad = bad + wrong
   end
-  * the toggle runs from edge 5, so the neutral select alternates from edge 6
-  if neu & nprev & (k ge 7)
+  if neu & nprev
     let bad = bad + (sv eq sprev)
   end
   let o_dm = -1
@@ -165,7 +169,7 @@ while k le 19
   let t_c = -1
   meas tran t_c when v(clk)=$&vmid rise=1 from=$&t_a
   let t_e = t_c + per
-  let up = (k - 2*floor(k/2))
+  let up = 1 - (k - 2*floor(k/2))
   let first = 1e6
   let last = 0
   let xfirst = 1e6
@@ -264,7 +268,7 @@ let o_es = -1
 let o_dm = -1
 let o_rdy = -1
 meas tran ipd avg i(vdd) from=$&t_a to=$&t_b
-meas tran gmax max v(xdut.gclk) from=$&t_a to=$&t_b
+meas tran gmax max v(xdut.ck) from=$&t_a to=$&t_b
 meas tran o_tk max v(tick) from=$&t_a to=$&t_b
 meas tran o_es max v(en_sync) from=$&t_a to=$&t_b
 meas tran o_rdy max v(ready) from=$&t_a to=$&t_b

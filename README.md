@@ -11,8 +11,8 @@ code. One unit is 57.1 uA at 2 GHz (fast range) or 14.3 uA at 500 MHz (slow rang
 ```
  en ──┬──────────────────────────────┐
       │ async clear                  v
-clk ──┴─> [rs_driver: clock gate, en sync, /4, pulsed retiming latches, P and N gate drivers] ── 12 switch gates ─┐
-              │ tick, en_sync        ^ neutral, reset_dm requests      ^ d[2:0], valid                            v
+clk ──┴─> [rs_driver: clock gate, en sync, /4, master-slave retiming latches, P and N gate drivers] ── 12 switch gates ─┐
+              │ tick, en_sync        ^ neutral request, ready          ^ d[2:0], valid                            v
               v                      │                                       [rs_core: rs_array 4:2:1 + 3 rs_quad] ─> outp, outn
         [rs_sequencer (RTL)] ─ pd_int, charge ─> [rs_bias] ─ gate and cascode lines ─>   ^ vtrim       │  4 pF
               │ reset_cm                                                                 │             │  per side
@@ -45,19 +45,18 @@ built stands in `signoff/pending` with its reason, and CI prints that list.
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
 | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
-The whole circuit holds 598 MOS (rs_driver 278, rs_bias 103, rs_core 138, rs_cmloop 51, and the
-sequencer's output buffers 28).
+The whole circuit holds 600 MOS (rs_driver 288, rs_bias 103, rs_core 138, rs_cmloop 51, and the
+sequencer's output buffers 20).
 
 ## Use
 
-`make` runs the main job in about 3 minutes: the slope linearity and the common-mode
-excursion of the current path at the typical corner in both ranges, with their figures and a
-plot of the outputs in `build/inl_tt.png`. `make burst` runs the whole DAC at the typical corner
-in the fast range, wake from a supply ramp and a 200-clock noise-shaped burst, and writes
-`build/burst_tt.png`. At 4 to 7 CPU-s per simulated nanosecond that run takes about 35 minutes
-(see `signoff/pending`). `make check` runs the
-tests (pytest for the model and the measurements, and the sequencer's Icarus testbench); it is
-the test command that CI calls. `make matching` simulates the unit currents over 20 mismatch
+`make` runs the main job in about 3 minutes: the slope linearity of the current path at the
+typical corner in both ranges, with its figures and a plot of the outputs in `build/inl_tt.png`.
+`make burst` runs the whole DAC at the typical corner in the fast range, wake from a supply ramp
+and a 200-clock noise-shaped burst, and writes `build/burst_tt.png`. At 4 to 7 CPU-s per
+simulated nanosecond that run takes about 35 minutes (see `signoff/pending`). `make check` runs
+the tests (pytest for the model and the measurements, and the sequencer's Icarus testbench); it
+is the test command that CI calls. `make matching` simulates the unit currents over 20 mismatch
 samples in both ranges and gives the SNDR of the measured bit weights. Block testbenches run one
 at a time, for example `signoff sim benches/blocks/blocks.toml wake --corner ss_cold --at fast=0`.
 
