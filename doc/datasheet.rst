@@ -121,9 +121,10 @@ ss_cold, ss with 1.08 V and 85 C, and ff_hot in the fast range, and at the two s
 slow range. The two ss corners set both ends. In that testbench the code at every edge differs
 from the value that the neutral alternation would give, so an edge at which valid changes late
 shows as a wrong level. The switch gates move 140 ps (ff_hot) to 306 ps (ss_cold) after the
-rising edge. The two gates of a pair cross at the same latency in both directions within 0.95 ps
-in the fast range and 0.73 ps in the slow range at the nine corners run, because a skew between
-the directions makes the output drift (see the design notes).
+rising edge. The two gates of a pair cross at the same latency in both directions within 0.94 ps
+in the fast range and 0.71 ps in the slow range at the eight corners run, and the two halves of
+each pair carry equal loads, because a skew between the directions or a load on one half makes
+the output drift (see the design notes).
 
 The first honoured code is the one presented with valid high on the first rising edge after
 ready has risen. Until then every quad is neutral and the outputs are equalized, and both return

@@ -337,6 +337,39 @@ End of neutral against ready at ss_cold
    before the first code that ready names, which moves valid alone. The sequencer's reset_dm and
    ready equal or follow its neutral request and are no longer brought out.
 
+Slow-range drift from a load on one half of a P pair
+   After the master and slave rebuild the slow-range burst tracked its code within 2.92% at tt,
+   2.49% at ss_cold and 4.32% at ff_hot (``burst.sp``, commit 7c46795), against 1.75%, 1.63% and
+   2.21% with the pulsed driver (the CI run of commit c5b93fa), and its sine drifted -0.079 mV per
+   clock at tt. A settled copy of the burst deck (driver, bias, core and loop from a neutral start,
+   the burst's codes; not kept) gave the same at tt: -0.080 mV per clock with this driver, -0.042
+   with the pulsed one and -0.043 with kit inverters from ideal sources in place of the driver.
+   Replaying this driver's recorded gate waveforms through ideal sources gave -0.078, so the cause
+   lay in the waveforms and not in the driver's drive; its P gates alone (with kit-inverter N gates)
+   gave -0.092, and bit 4's P gates alone -0.071. The two directions of each P pair crossed within
+   0.3 ps of each other, but at 0.361 V going up and 0.342 V going down: xsar, which sets the
+   pair's state while en is low, loads sa and not sb. On the kit-inverter copy 5 fF more on gpp4
+   alone moved the drift to -0.163 mV per clock, and 15 fF on gpn4 alone to +0.252: a difference
+   between the two halves of a pair makes a transition's charge differ between its two directions,
+   and the sine's transitions then leave a net charge. sb now carries an off device equal to xsar,
+   the two directions cross at 0.354 and 0.353 V, and the burst tracks within 1.89% at tt (-0.049
+   mV per clock), 1.81% at ss_cold and 2.44% at ff_hot in the slow range (``burst.sp``,
+   schematic). Three attempts at the remaining drift, on the settled copy at tt and ff_hot in the
+   slow range, were not taken. Other P gate edges (gate inverters with 1.6 or 3.6 um PMOS or 3 um
+   NMOS per unit, or slave NMOS of 0.6 um) gave -0.048 to -0.055 mV per clock at tt and 2.45 to
+   2.67% at ff_hot. Other N gate edges (gate inverters with 1.0 to 3 um PMOS per unit) gave 2.34 to
+   2.58% at ff_hot. Both pairs crossing nearer mid-supply (P gate inverters with 1.0 or 1.4 um NMOS
+   and 3.6 or 4.0 um PMOS, the N gate inverters as built or with 1.0 to 1.5 um PMOS) gave 1.84 to
+   1.86% at tt and 2.19 to 2.42% at ff_hot; the one under 2.21% there (1.2 um PMOS and 1.6 um NMOS
+   in the N gate inverters) moved the P crossing from 0.34 to 0.44 V to 0.52 to 0.67 V over the
+   eight corners of ``driver.sp`` and failed 9 and 10 of its checks at ss with 1.08 V in the fast
+   range. On the kit-inverter copy, relative timing of the P and N pairs (shifted by up to 50 ps
+   either way), the gate overlap, inverters of double or half strength, keep-alive currents of 5%
+   and 14% of a unit on every switch node and a longer or alternating neutral lead moved the drift
+   by at most 0.012 mV per clock at tt. At ff_hot the kit-inverter copy gives 2.21% and -0.065 mV
+   per clock, so most of the drift that remains there belongs to the current cells (see "Tracking
+   error in the fast range, third attempt").
+
 Common-mode loop
 ----------------
 

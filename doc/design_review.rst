@@ -289,7 +289,7 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
    * - 33
      - A driver of kit flip-flops cannot meet 250 MOS, and the whole circuit would pass 600.
      - serious
-     - Hand-written flops and latches: rs_driver 288, whole circuit 600.
+     - Hand-written flops and latches: rs_driver 291, whole circuit 603.
      - MOS count in the closing note
    * - 34
      - At 600 MOS the fast burst costs about 18 CPU-min and the slow burst is not costed, so the six burst
@@ -356,3 +356,9 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - Master and slave latches, Johnson divider, neutral read off each pair; cmrand runs the whole
        circuit.
      - ``driver.sp`` at nine corners; cmrand, burst
+   * - 44
+     - After the driver rebuild the slow-range burst missed 2% at tt and ss_cold: an extra device on one
+       slave node of each P pair made the pair's two directions differ.
+     - serious
+     - A matching off device on the other node; the row function_slow gates CI.
+     - ``burst.sp``

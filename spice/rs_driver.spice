@@ -80,6 +80,7 @@ xsakp sa sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={r}
 xsbkn sb sa vss vss sg13_lv_nmos w=0.15u l=0.13u m={r}
 xsbkp sb sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u m={r}
 xsar sa en_lb vss vss sg13_lv_nmos w=0.3u l=0.13u m={r} $ neutral state while en is low, over the keeper
+xsbr sb vss vss vss sg13_lv_nmos w=0.3u l=0.13u m={r} $ off, matches xsar's drain: the pair's two halves carry equal loads
 xppn gpp sa vss vss sg13_lv_nmos w=2.0u l=0.13u m={r} $ one 8 um switch and 5 fF of wire per r
 xppp gpp sa vdd vdd sg13_lv_pmos w=2.6u l=0.13u m={r}
 xpnn gpn sb vss vss sg13_lv_nmos w=2.0u l=0.13u m={r}

@@ -45,7 +45,7 @@ built stands in `signoff/pending` with its reason, and CI prints that list.
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
 | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
-The whole circuit holds 600 MOS (rs_driver 288, rs_bias 103, rs_core 138, rs_cmloop 51, and the
+The whole circuit holds 603 MOS (rs_driver 291, rs_bias 103, rs_core 138, rs_cmloop 51, and the
 sequencer's output buffers 20).
 
 ## Use
