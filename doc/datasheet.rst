@@ -12,7 +12,11 @@ Operation
 ---------
 
 Code k (offset binary, d[2] carries four units) drives OUTP at (2k - 7) units and OUTN at the
-opposite. One unit is 7.14 mV per clock into 4 pF in both ranges.
+opposite. The unit current would give 7.14 mV per clock into 4 pF alone, but the outputs carry
+their own capacitance besides the 4 pF, so the step per clock is smaller. The table gives the
+unit step that the linearity testbench (``inl.sp``, schematic) measures at tt, as the gradient of
+the best straight line through the slopes of the eight codes, in the run of ``signoff run`` at
+commit c32b88d, and the slope of code 7 and the band-edge swing that follow from it.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +25,28 @@ opposite. One unit is 7.14 mV per clock into 4 pF in both ranges.
      - fast
      - Clock
      - Unit current
+     - Unit step at tt, outp / outn
      - Slope of code 7, per side
+     - Band-edge swing, per side
    * - fast
      - 1
      - 2 GHz
      - 57.1 uA
-     - 50 mV per clock
+     - 6.02 / 6.04 mV per clock
+     - 42.2 mV per clock
+     - 0.107 V
    * - slow
      - 0
      - 500 MHz
      - 14.3 uA
-     - 50 mV per clock
+     - 6.27 / 6.27 mV per clock
+     - 43.9 mV per clock
+     - 0.112 V
 
-Full scale is the band-edge amplitude of seven units at f_B = fclk/16, 0.127 V per side. The
-code is meant to come from a noise-shaping encoder. The encoder of the model (``model/encoder.py``)
-is an error-feedback loop with the output noise transfer function (1 - z^-1)(1 - 0.36 z^-1)
-and overload protection.
+Full scale is the band-edge amplitude of seven units at f_B = fclk/16, 7 x 16 / (2 pi) = 17.8
+unit steps per side, which the table gives in volts. The code is meant to come from a
+noise-shaping encoder. The encoder of the model (``model/encoder.py``) is an error-feedback loop
+with the output noise transfer function (1 - z^-1)(1 - 0.36 z^-1) and overload protection.
 
 Ports
 -----
@@ -59,7 +69,9 @@ Ports
    * - vcm
      - in
      - 0.600 V
-     - common-mode reference, a gate load only, source impedance up to 20 kohm
+     - common-mode reference, source impedance up to 20 kohm; switched load: the pin takes a kick
+       from the reference switch at each release of reset_dm, the internal equalization that ends
+       on the first honoured edge of each burst
    * - clk
      - in
      - CMOS
@@ -127,9 +139,10 @@ each pair carry equal loads, because a skew between the directions or a load on 
 the output drift (see the design notes).
 
 The first honoured code is the one presented with valid high on the first rising edge after
-ready has risen. Until then every quad is neutral and the outputs are equalized, and both return
-on the edge at which valid is sampled low, so a burst ends with equalized outputs and the next
-burst starts from zero differential. A code presented with valid low is never honoured.
+ready has risen. Until then every quad is neutral and the outputs are equalized. Both return on
+the edge at which valid is sampled low, and the outputs then equalize over several clocks while
+valid stays low, so a short gap in valid leaves a residue of the last burst's differential at the
+start of the next burst. A code presented with valid low is never honoured.
 
 Wake-up and power-down
 ----------------------
@@ -195,12 +208,13 @@ driver takes the end of neutral one clock before it raises ready.
      - 38 ns
 
 Measured in ``wake.sp`` (bias, core and common-mode loop with the sequencer's timing from
-sources, schematic, the circuits of commit c5b93fa; the fast-range runs with the slow range's
-source drop still at 0.22 V, which does not reach the fast range), every gate line reaches the
-level that holds the slope within 0.3% 55 to 203 ns after pd falls (vbn is the last, 203 ns at
-ff_hot in the fast range), and at tt, ss_cold and ff_hot in both ranges the alternation's slope
-is within 1% 145 to 152 ns after pd falls. That testbench does not judge the common mode; the
-whole-circuit figure, which includes the driver and the common mode, is in the table below.
+sources, schematic, the circuits of commit c5b93fa, whose bias, core and loop are those of
+today; the fast-range runs with the slow range's source drop still at 0.22 V, which does not
+reach the fast range), every gate line reaches the level that holds the slope within 0.3% 55 to
+203 ns after pd falls (vbn is the last, 203 ns at ff_hot in the fast range), and at tt, ss_cold
+and ff_hot in both ranges the alternation's slope is within 1% 145 to 152 ns after pd falls.
+That testbench does not judge the common mode; the whole-circuit figure, which includes the
+driver and the common mode, is in the table below.
 
 Usage rules
 -----------
@@ -252,59 +266,66 @@ alone.
 Figures
 -------
 
-Every figure below comes from the schematic (kit devices, estimated wire loads), in one run of
-``signoff run signoff/rudder_slope.toml`` at commit c5b93fa (the CI run of that commit). tt gives
-the typical corner in each range, and Worst and Where the worst value over the corners (and
-samples) that the row names. Every row that is missed or not built stands in ``signoff/pending`` with its reason.
+Every figure below comes from the schematic (kit devices, estimated wire loads), in the CI run of
+the commit that carries this datasheet: one run of ``signoff run signoff/rudder_slope.toml`` on
+the circuits and benches of commit c32b88d (the commits after it change documents and the figures
+that the linearity post-processing prints). tt gives the typical corner in each range, and Worst
+and Where the worst value over the corners (and samples) that the row names. Every row that is
+missed or not built stands in ``signoff/pending`` with its reason.
 
 ::
 
    | Row | Limit | tt | Worst | Where | Status |
    |---|---|---|---|---|---|
-   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.098 fast, 0.081 slow | 0.098 | tt fast | met |
-   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed |
+   | slope_inl: slope INL, 20 mismatch samples, 3 sigma | at most 0.1 LSB | 0.098 fast, 0.081 slow | 0.098 | tt fast | met on the schematic; no extracted view yet |
+   | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed at ss_cold slow, ss_cold fast (0.123) and ff_hot fast (0.118) |
    | updown_mismatch: up/down slope mismatch | at most 2 % | 0.17 fast, 0.40 slow | 1.46 | ss_cold slow | met |
-   | cm_excursion: common-mode excursion, 200-clock random pattern | at most 20 mV | 5.9 fast, 3.4 slow | 7.0 | ss_cold fast | met |
-   | wake_time: wake from power-down | at most 200 ns | 198 fast, 191 slow | 315; no value at ss_cold fast | ff_hot slow | missed |
-   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.48 | ff_hot | missed |
-   | supply_current: fast range, full activity | at most 4.5 mA | 3.52 | 3.52 | tt | met |
-   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 10.96 | 10.96 | tt fast | missed |
-   | function: burst after wake, tracking error | at most 2 % | 10.96 fast, 1.75 slow | 15.2; no value at ss_cold fast | ff_hot fast | missed |
+   | cm_excursion: common-mode excursion, whole circuit, 200-clock random pattern | at most 20 mV | 3.7 fast, 2.8 slow | 11.6 | ff_hot fast | met on the schematic; no extracted view yet |
+   | wake_time: wake from power-down | at most 200 ns | 151 fast, 165 slow | 237 | ff_hot slow | missed at ff_hot slow; fails at ss_cold fast, where the run gives no value: the output moves on the clock before the first honoured code |
+   | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.41 | ff_hot | missed at ff_hot |
+   | supply_current: fast range, full activity | at most 4.5 mA | 3.93 | 3.93 | tt | met |
+   | function_typical: burst at tt, fast range, tracking error | at most 1 % | 12.81 | 12.81 | tt fast | missed |
+   | function: burst after wake, tracking error | at most 2 % | 12.81 fast, 1.89 slow | 16.38 | ff_hot fast | missed at every corner of the fast range (6.65 at ss_cold) and at ff_hot slow (2.44); met at tt slow and ss_cold slow (1.81) |
    | cm_loop_phase_margin: common-mode loop | at least 45 deg | 57.4 fast, 61.7 slow | 52.3 | ff_hot fast | met |
+   | function_slow (the project's own row): the function row in the slow range at tt and ss_cold | at most 2 % | 1.89 | 1.89 | tt slow | met |
    | model_sndr, model_sndr_mismatch, model_ideal, model_agreement | | | | | not built |
    | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built |
    | model_sndr_slow (stretch) | at least 47 dB | | | | not built |
 
-In the burst the slope settles within 1% 149 to 163 ns after en at every corner that gives a
-value, and the common mode sets the wake figure: it enters the 3 mV band of its final value 169
-to 198 ns after en at tt and ss_cold. During the sine the common mode moves with the signal (594
-to 603 mV at tt and 587 to 609 mV at ff_hot in the fast range), so at ff_hot it stays in that
-band only from 237 ns (fast) and 315 ns (slow) after en. At ss_cold in the fast range the driver
-misses 2 GHz, and the burst has no turning points to measure.
+In the burst the slope settles within 1% 150 to 165 ns after en at every corner, and at tt it
+sets the wake figure (151 ns fast, 165 ns slow). At ss_cold and ff_hot the common mode sets it:
+it enters the 3 mV band of its final value 158 ns (fast) and 169 ns (slow) after en at ss_cold,
+and 190 ns (fast) and 237 ns (slow) at ff_hot. During the sine the common mode moves with the
+signal, 597 to 601 mV at tt and 590 to 607 mV at ff_hot in the fast range. At ss_cold in the fast
+range the burst has turning points and a tracking error (6.65%, missed), but at the turning delay
+that the alternation gives, 425 ps after the edge, the output moves 45.6 mV on the clock before
+the first honoured code, where it should hold, and 44.3 mV against 70.5 mV on it, so the run
+gives no wake value and the wake_time row fails there. These times and levels were read off the
+waves of the burst runs with ``model/measure.py``.
 
 The block testbenches ran once more at the crossed corners (ss at 1.32 V and ff at 1.08 V, at
 -20 and 85 C, with resistors and capacitors at the opposite extreme to the transistors), with
-``signoff sim benches/blocks/blocks.toml`` on the circuits of commit c5b93fa (schematic; the
-fast-range runs of ``drift.sp``, ``cmloop.sp`` and ``wake.sp`` on the same circuits with the
-slow range's source drop still at 0.22 V, which does not reach the fast range, and ``driver.sp``
-on the driver as it stands since commit 7dcf9de). The driver meets 2 GHz at all four (190 to 210
-ps clock to gate, at least 230 ps left). The common-mode loop keeps 51.6 to 59.2 degrees in the
-fast range and 58.6 to 64.9 degrees in the slow range. The drift testbench gives 0.09 to 0.39
-mV per two clocks in the fast range (0.17 to 0.76% of the step). The wake testbench reaches a 1%
-slope 144 to 169 ns after pd falls in the fast range and 146 to 156 ns in the slow range. The
-slow-range wake at ff with 1.08 V took 212 to 218 ns before the slow range's source drop moved
-up from 0.15 V (the circuits of commit b29e855), and it is mended now. ``core_dc.sp`` prints
-tables and no figure, so those runs were not read, and the power-down testbench was not run at
-the crossed corners.
+``signoff sim benches/blocks/blocks.toml``, schematic. ``driver.sp`` and ``drift.sp`` ran on the
+circuits of commit c32b88d; ``cmloop.sp`` and ``wake.sp``, which hold the bias, the core and the
+common-mode loop but not the driver, ran on the circuits of commit c5b93fa, whose bias, core and
+loop are those of today (the fast-range runs with the slow range's source drop still at 0.22 V,
+which does not reach the fast range). The driver passes every check of ``driver.sp`` at all four
+in both ranges, with 187 to 200 ps from the clock to the switch gates and at least 263 ps left
+before the next edge at 2 GHz. The common-mode loop keeps 51.6 to 59.2 degrees in the fast range
+and 58.6 to 64.9 degrees in the slow range. The drift testbench gives -0.08 to -0.20 mV per two
+clocks in the fast range (0.16 to 0.47% of the step). The wake testbench reaches a 1% slope 144
+to 169 ns after pd falls in the fast range and 146 to 156 ns in the slow range. ``core_dc.sp``
+prints tables and no figure, so those runs were not read, and the power-down testbench was not
+run at the crossed corners.
 
 .. figure:: inl_tt_fast.png
 
-   Outputs of the linearity testbench at tt in the fast range (schematic, the CI run of commit
-   c5b93fa): the settled start, the alternation, then each code held while the outputs
-   cross the window. Written by ``python3 -m model.plot``.
+   Outputs of the linearity testbench at tt in the fast range (schematic, the run of ``signoff
+   run`` at commit c32b88d): the settled start, the alternation, then each code held while the
+   outputs cross the window. Written by ``python3 -m model.plot``.
 
 .. figure:: burst_tt_slow.png
 
-   The burst at tt in the slow range (schematic, the CI run of commit c5b93fa): wake from
-   a supply ramp, ready, the alternation and the 200-clock sine, which tracks its ideal integral
-   within 1.75%. Written by ``python3 -m model.plot``.
+   The burst at tt in the slow range (schematic, the run of ``signoff run`` at commit c32b88d):
+   wake from a supply ramp, ready, the alternation and the 200-clock sine, which tracks its ideal
+   integral within 1.89%. Written by ``python3 -m model.plot``.

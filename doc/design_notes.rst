@@ -208,8 +208,9 @@ Common-mode reset through the vcm pin
    With the outputs and the sense node reset to the vcm pin, the loads pulled the pin 0.13 V off
    through a 20 kohm source, and a follower buffer fed from vbc was too weak to take the array's
    P/N imbalance while the lines charged. The loads are now precharged by a switched mid-supply
-   divider (300 ohm) and the sense node is reset to the outputs themselves, so vcm is a gate load
-   only and the loop corrects the common mode during SETTLE.
+   divider (300 ohm) and the sense node is reset to the outputs themselves, so vcm no longer
+   charges the loads and the loop corrects the common mode during SETTLE. The pin still takes a
+   kick from the reference switch at each release of reset_dm.
 
 Common-mode excursion after CHARGE
    With the original 40 ns CHARGE and 100 ns SETTLE the bias lines were still moving at ready, the
@@ -519,7 +520,8 @@ Differential drift in the burst
    (four MOS per bit), and the two overlaps are equal to 0.1 ps. ``drift.sp`` then gives -0.12 mV
    per two clocks in the slow range and 0.29 mV in the fast range at tt, -0.27 and -0.07 mV in the
    slow range at ss_cold and ff_hot, and -0.05 mV in the fast range at ff_hot (schematic). At
-   ss_cold in the fast range the driver still misses 2 GHz, so that run has no meaning.
+   ss_cold in the fast range that driver missed 2 GHz, so that run had no meaning; the master and
+   slave latches since meet it there.
 
 Tracking error in the fast range
    With the latch inputs separated, the fast-range burst at tt tracks its code within 10.2%
@@ -587,8 +589,8 @@ Common mode unsettled during the sine at ff_hot
 
 Main job over 15 minutes
    ``make`` ran the whole-circuit burst at tt in the fast range, about 35 minutes at 4 to 7 CPU-s
-   per simulated ns. It now runs the linearity and common-mode benches at tt in both ranges (about
-   3 minutes), and the burst moved to ``make burst``.
+   per simulated ns. It now runs the linearity benches at tt in both ranges (about 3 minutes), and
+   the burst moved to ``make burst``.
 
 Linearity sweeps short of the window in the fast range
    ``inl.sp`` turned each sweep one clock past 0.35 and 0.85 V of ideal swing. In the fast range

@@ -139,9 +139,11 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - vcm is a high-impedance input, but the reset switches used it to charge the 4 pF loads
        and to absorb the array's P/N imbalance, which a 20 kohm source cannot do.
      - serious
-     - vcm is now a gate load only. While reset_cm holds, a mid-supply divider inside rs_cmloop
+     - vcm no longer charges the loads. While reset_cm holds, a mid-supply divider inside rs_cmloop
        precharges the loads and takes the imbalance, and the sense node starts from the outputs'
-       own level, so the loop moves the common mode onto vcm during SETTLE.
+       own level, so the loop moves the common mode onto vcm during SETTLE. The pin is still a
+       switched load: it reaches the loop's reference node and the precharge input through
+       switches, and takes a kick from the reference switch at each release of reset_dm.
      - every testbench drives vcm through 20 kohm (cm_excursion, wake_time, function)
    * - 16
      - The SNDR model omits the noise of the current sources. In the fast range it is about
@@ -171,19 +173,19 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
        60 ns of the burst deck at tt fast took 343 CPU-s, 25,835 Newton iterations at 11 ms each, so
        burst, power and pd could not run at the corners within 30 minutes.
      - fatal
-     - rs_driver is hand-written without kit cells: en-gated pulsed latches retime the twelve switch gates,
-       and six two-phase flops of 9 MOS make the synchronizer, divider and request pipeline. The
-       whole circuit holds 572 MOS (rs_driver 264). The burst still costs about 4 CPU-s per
-       simulated ns, and 7 during the wake, so the 15 CPU-min budget of the burst is not met
-       (signoff/pending).
+     - rs_driver is hand-written without kit cells: en-gated latches retime the twelve switch gates
+       (master and slave latches since finding 43), and two-phase flops make the synchronizer,
+       divider and request pipeline. The whole circuit holds 603 MOS (rs_driver 291). The burst
+       still costs about 4 CPU-s per simulated ns, and 7 during the wake, so the 15 CPU-min budget
+       of the burst is not met (signoff/pending).
      - MOS count in the closing note; CPU of burst, power and pd in the sign-off run
    * - 20
      - The kit flip-flops take 300 to 330 ps from clock to output at ss_cold, so the driver failed 2 GHz
        there.
      - fatal
-     - Not fixed yet. The pulsed-latch driver works at tt and ff_hot at 2 GHz (212 and 155 ps clock to
-       gate) and at every corner at 500 MHz, but at ss_cold 2 GHz its latch pulse cannot both finish
-       the write and close before the next code arrives.
+     - Fixed by the master and slave latches of finding 43. The pulsed-latch driver before them
+       worked at tt and ff_hot at 2 GHz and at every corner at 500 MHz, but at ss_cold 2 GHz its
+       latch pulse could not both finish the write and close before the next code arrived.
      - ``driver.sp`` at ss_cold, fast range; function at ss_cold (signoff/pending)
    * - 21
      - The four regulated cascode lines slewed at 2.9 mV/ns and arrived 220 to 330 ns after pd fell, after
@@ -221,7 +223,7 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - While neutral, the P select of every quad alternates each clock and the N pair draws from the output
        that the P pair feeds, so every switch path carries current before ready. The inl pattern
        plays 16 honoured alternation clocks before its lead-in, which runs one clock past the low
-       turning level. In the fast range, where the slope runs about 18% low and mismatch moves a
+       turning level. In the fast range, where the slope runs about 16% low at tt and mismatch moves a
        segment's centre by up to 0.1 V, the sweeps turn at 0.30 and 0.90 V and the one-unit codes
        run seven clocks past the turn, so every one of 20 samples covers the window.
      - slope_inl, slope_inl_corners, updown_mismatch (inl); test_patterns (test_inl_segments)
@@ -229,8 +231,8 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - ``make check`` failed on a fresh machine (no pytest), and the main job ran longer than 30 minutes.
      - serious
      - The Makefile installs its Python packages and Icarus itself, with no use of HOME. The main job runs
-       the linearity and common-mode benches at tt in both ranges, in about 3 minutes. The
-       whole-circuit burst, about 35 minutes, is ``make burst``.
+       the linearity benches at tt in both ranges, in about 3 minutes. The whole-circuit burst,
+       about 16 minutes on one core, is ``make burst``.
      - .ci/run on a clean clone with an empty HOME
    * - 26
      - CI took 1925 s on 8 cores with only three benches, and every inl run simulated a 400 ns wake first.
@@ -315,8 +317,8 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - valid falling returns reset_dm, so a gap in valid restarts the waveform from zero differential while
        a user's encoder keeps its state.
      - minor
-     - No change: valid marks a burst, and a burst is meant to end with equalized outputs. The datasheet
-       says so.
+     - No change: valid marks a burst. The outputs equalize over several clocks while valid stays
+       low, so a short gap leaves a residue of the last burst. The datasheet says so.
      - ``driver.sp`` (valid checks)
    * - 38
      - A neutral state taken as d xor neutral on the N pair does not follow a P select that alternates.
@@ -355,7 +357,7 @@ runs of the whole circuit and of the driver testbench at ss with 1.08 V.
      - serious
      - Master and slave latches, Johnson divider, neutral read off each pair; cmrand runs the whole
        circuit.
-     - ``driver.sp`` at nine corners; cmrand, burst
+     - ``driver.sp`` at eight corners; cmrand, burst
    * - 44
      - After the driver rebuild the slow-range burst missed 2% at tt and ss_cold: an extra device on one
        slave node of each P pair made the pair's two directions differ.

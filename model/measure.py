@@ -366,10 +366,21 @@ def linearity(table):
     return float(inl), float(updown)
 
 
+def unit_step(table):
+    """Step per clock (V) of one unit on one side: the gradient of the best straight line through
+    the mean slopes against 2k - 7. It holds the outputs' own capacitance besides the load."""
+    codes = np.arange(MAX_LEVEL + 1)
+    average = np.array([table[code] for code in codes]).mean(axis=1)
+    gradient, _ = np.polyfit(2 * codes - MAX_LEVEL, average, 1)
+    return abs(float(gradient))
+
+
 def inl(wave, pattern):
-    figures = {}
+    figures, units = {}, {}
     for side in ("outp", "outn"):
-        figures[side] = linearity(slope_table(wave, wave.column(side), pattern))
+        table = slope_table(wave, wave.column(side), pattern)
+        figures[side] = linearity(table)
+        units[side] = unit_step(table)
     return {
         "inl_lsb": max(figures["outp"][0], figures["outn"][0]),
         "updown_pct": max(figures["outp"][1], figures["outn"][1]),
@@ -377,6 +388,8 @@ def inl(wave, pattern):
         "inl_outn_lsb": figures["outn"][0],
         "updown_outp_pct": figures["outp"][1],
         "updown_outn_pct": figures["outn"][1],
+        "unit_outp_mv": 1e3 * units["outp"],
+        "unit_outn_mv": 1e3 * units["outn"],
     }
 
 

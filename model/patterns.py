@@ -44,7 +44,7 @@ INL_ORDER = (7, 0, 6, 1, 5, 2, 4, 3)
 INL_WEAK_PAST = {"fast": 7, "slow": 1}
 # turning levels about the 0.6 V start, in whole units so the crossings are compared exactly.
 # slow range: 0.35 and 0.85 V, which covers the window at a 15% low slope. fast range: 0.30 and
-# 0.90 V, because there the slope runs about 18% below UNIT_V and mismatch moves the centre of a
+# 0.90 V, because there the slope runs about 16% below UNIT_V and mismatch moves the centre of a
 # segment by up to 62 mV over 20 samples at tt, so 0.25 V of ideal swing left 4 of 20 samples
 # short of the window. the slow range keeps 0.25 V: a deeper turn puts the far side's sources
 # further into triode, and their switch nodes then take longer to recover after the reversal

@@ -316,6 +316,14 @@ def test_inl_slope_falling_with_voltage():
     assert figures["inl_outn_lsb"] == pytest.approx(7 * 0.1 * 0.15 / 2, rel=0.02)
 
 
+def test_unit_step_of_a_smaller_slope():
+    # every slope 17% short of the ideal unit on outp and 3% on outn, as an extra load would make them
+    figures = inl(*inl_wave(IDEAL * 0.83, IDEAL * 0.97))
+    assert figures["unit_outp_mv"] == pytest.approx(1e3 * UNIT_V * 0.83, rel=1e-3)
+    assert figures["unit_outn_mv"] == pytest.approx(1e3 * UNIT_V * 0.97, rel=1e-3)
+    assert figures["inl_lsb"] < 1e-6
+
+
 def test_updown_both_orders():
     up_p = IDEAL.copy()
     up_p[7], up_p[0] = 7 * 1.01, -7 * 0.99
@@ -452,7 +460,7 @@ def figures_of(output):
 @pytest.mark.parametrize("bench, case, names", [
     ("burst", lambda: burst_case(), ["wake_ns", "track_pct", "gain_fit", "delay_ps"]),
     ("inl", lambda: inl_wave(), ["inl_lsb", "updown_pct", "inl_outp_lsb", "inl_outn_lsb",
-                                 "updown_outp_pct", "updown_outn_pct"]),
+                                 "updown_outp_pct", "updown_outn_pct", "unit_outp_mv", "unit_outn_mv"]),
     ("cmrand", lambda: cmrand_case()[:2], ["excursion_mv"]),
 ])
 def test_post_wrappers(tmp_path, bench, case, names):
