@@ -142,7 +142,10 @@ The first honoured code is the one presented with valid high on the first rising
 ready has risen. Until then every quad is neutral and the outputs are equalized. Both return on
 the edge at which valid is sampled low, and the outputs then equalize over several clocks while
 valid stays low, so a short gap in valid leaves a residue of the last burst's differential at the
-start of the next burst. A code presented with valid low is never honoured.
+start of the next burst. A code presented with valid low is never honoured. A code presented
+with valid high on the edge at which ready rises is honoured too, because ready and the select
+gates take the end of neutral on the same edge (see the design notes); this is a fault of the
+circuit, seen at ss_cold in the fast range, and not yet mended.
 
 Wake-up and power-down
 ----------------------
@@ -281,7 +284,7 @@ missed or not built stands in ``signoff/pending`` with its reason.
    | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed at ss_cold slow, ss_cold fast (0.123) and ff_hot fast (0.118) |
    | updown_mismatch: up/down slope mismatch | at most 2 % | 0.17 fast, 0.40 slow | 1.46 | ss_cold slow | met |
    | cm_excursion: common-mode excursion, whole circuit, 200-clock random pattern | at most 20 mV | 3.7 fast, 2.8 slow | 11.6 | ff_hot fast | met on the schematic; no extracted view yet |
-   | wake_time: wake from power-down | at most 200 ns | 151 fast, 165 slow | 237 | ff_hot slow | missed at ff_hot slow; fails at ss_cold fast, where the run gives no value: the output moves on the clock before the first honoured code |
+   | wake_time: wake from power-down | at most 200 ns | 151 fast, 165 slow | 237 | ff_hot slow | missed at ff_hot slow; fails at ss_cold fast, where the run gives no value: ready rises a clock late there and the code on its edge is honoured |
    | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.41 | ff_hot | missed at ff_hot |
    | supply_current: fast range, full activity | at most 4.5 mA | 3.93 | 3.93 | tt | met |
    | function_typical: burst at tt, fast range, tracking error | at most 1 % | 12.81 | 12.81 | tt fast | missed |
@@ -297,11 +300,12 @@ sets the wake figure (151 ns fast, 165 ns slow). At ss_cold and ff_hot the commo
 it enters the 3 mV band of its final value 158 ns (fast) and 169 ns (slow) after en at ss_cold,
 and 190 ns (fast) and 237 ns (slow) at ff_hot. During the sine the common mode moves with the
 signal, 597 to 601 mV at tt and 590 to 607 mV at ff_hot in the fast range. At ss_cold in the fast
-range the burst has turning points and a tracking error (6.65%, missed), but at the turning delay
-that the alternation gives, 425 ps after the edge, the output moves 45.6 mV on the clock before
-the first honoured code, where it should hold, and 44.3 mV against 70.5 mV on it, so the run
-gives no wake value and the wake_time row fails there. These times and levels were read off the
-waves of the burst runs with ``model/measure.py``.
+range the burst has turning points and a tracking error (6.65%, missed), but ready rises one
+clock later than at tt, after the edge on which the pattern first raises valid, and the code on
+that edge is honoured: at the turning delay that the alternation gives, 425 ps after the edge,
+the output moves 45.6 mV on the clock before the one that ready names, where it should hold, so
+the run gives no wake value and the wake_time row fails there (see the design notes). These
+times and levels were read off the waves of the burst runs with ``model/measure.py``.
 
 The block testbenches ran once more at the crossed corners (ss at 1.32 V and ff at 1.08 V, at
 -20 and 85 C, with resistors and capacitors at the opposite extreme to the transistors), with

@@ -338,6 +338,18 @@ End of neutral against ready at ss_cold
    before the first code that ready names, which moves valid alone. The sequencer's reset_dm and
    ready equal or follow its neutral request and are no longer brought out.
 
+Code honoured on the edge at which ready rises
+   In the whole-circuit burst at ss_cold in the fast range ready rose at 174.0 ns, after edge 347,
+   where at tt it rose at 173.4 ns, after edge 346 (the CI run of commit a4873b4, waves read with
+   ``model/measure.py``): the neutral request is taken one edge later there. ready and the bit
+   masters take run on the same edge, so a code presented with valid high on the edge at which
+   ready rises is honoured, one clock before the first edge after ready. The burst pattern raises
+   valid on edge 347 at every corner, so at ss_cold the output moved 45.6 mV on that clock and
+   the burst gives no wake value; at tt that edge is the first after ready and nothing shows.
+   Cause: ready is taken from run on the edge at which run first reaches the masters, not one
+   edge before it. Fix: not made yet; ready has to rise before that edge at every corner, and
+   wake_time stays open at ss_cold fast with this cause.
+
 Slow-range drift from a load on one half of a P pair
    After the master and slave rebuild the slow-range burst tracked its code within 2.92% at tt,
    2.49% at ss_cold and 4.32% at ff_hot (``burst.sp``, commit 7c46795), against 1.75%, 1.63% and

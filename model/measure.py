@@ -350,7 +350,9 @@ def slope_table(wave, values, pattern):
 
 
 def linearity(table):
-    """INL (LSB) of a slope table against the best straight line, and up/down mismatch (%)."""
+    """INL (LSB) of a slope table against the best straight line through the mean slopes against
+    2k - 7, up/down mismatch (%), and the unit step per clock (V), the gradient of that line, which
+    holds the outputs' own capacitance besides the load."""
     codes = np.arange(MAX_LEVEL + 1)
     level = 2 * codes - MAX_LEVEL
     slopes = np.array([table[code] for code in codes])
@@ -363,24 +365,13 @@ def linearity(table):
     inl = np.max(np.abs(slopes - line[:, None])) / lsb
     up, down = abs(average[MAX_LEVEL]), abs(average[0])
     updown = abs(up - down) / ((up + down) / 2) * 100
-    return float(inl), float(updown)
-
-
-def unit_step(table):
-    """Step per clock (V) of one unit on one side: the gradient of the best straight line through
-    the mean slopes against 2k - 7. It holds the outputs' own capacitance besides the load."""
-    codes = np.arange(MAX_LEVEL + 1)
-    average = np.array([table[code] for code in codes]).mean(axis=1)
-    gradient, _ = np.polyfit(2 * codes - MAX_LEVEL, average, 1)
-    return abs(float(gradient))
+    return float(inl), float(updown), abs(float(gradient))
 
 
 def inl(wave, pattern):
-    figures, units = {}, {}
+    figures = {}
     for side in ("outp", "outn"):
-        table = slope_table(wave, wave.column(side), pattern)
-        figures[side] = linearity(table)
-        units[side] = unit_step(table)
+        figures[side] = linearity(slope_table(wave, wave.column(side), pattern))
     return {
         "inl_lsb": max(figures["outp"][0], figures["outn"][0]),
         "updown_pct": max(figures["outp"][1], figures["outn"][1]),
@@ -388,8 +379,8 @@ def inl(wave, pattern):
         "inl_outn_lsb": figures["outn"][0],
         "updown_outp_pct": figures["outp"][1],
         "updown_outn_pct": figures["outn"][1],
-        "unit_outp_mv": 1e3 * units["outp"],
-        "unit_outn_mv": 1e3 * units["outn"],
+        "unit_outp_mv": 1e3 * figures["outp"][2],
+        "unit_outn_mv": 1e3 * figures["outn"][2],
     }
 
 

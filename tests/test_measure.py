@@ -347,7 +347,7 @@ def test_linearity_of_table():
     voltages = 7
     table = {code: np.full(voltages, 2 * code - 7.0) for code in range(8)}
     table[3] = table[3] + np.array([0, 0, 0, 0.2, 0, 0, 0])
-    inl_lsb, updown = linearity(table)
+    inl_lsb, updown, _ = linearity(table)
     average_shift = 0.2 / 7
     residual = 0.2 - average_shift * (1 / 8 + 1 / 168)
     assert inl_lsb == pytest.approx(residual / (2 * (1 - average_shift / 168)), rel=1e-9)

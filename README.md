@@ -39,7 +39,7 @@ missed or not built stands in `signoff/pending` with its reason, and CI prints t
 | slope_inl_corners: slope INL at every corner | at most 0.1 LSB | 0.057 fast, 0.052 slow | 0.265 | ss_cold slow | missed at ss_cold slow, ss_cold fast (0.123) and ff_hot fast (0.118) |
 | updown_mismatch: up/down slope mismatch | at most 2 % | 0.17 fast, 0.40 slow | 1.46 | ss_cold slow | met |
 | cm_excursion: common-mode excursion, whole circuit, 200-clock random pattern | at most 20 mV | 3.7 fast, 2.8 slow | 11.6 | ff_hot fast | met on the schematic; no extracted view yet |
-| wake_time: wake from power-down | at most 200 ns | 151 fast, 165 slow | 237 | ff_hot slow | missed at ff_hot slow; fails at ss_cold fast, where the run gives no value: the output moves on the clock before the first honoured code |
+| wake_time: wake from power-down | at most 200 ns | 151 fast, 165 slow | 237 | ff_hot slow | missed at ff_hot slow; fails at ss_cold fast, where the run gives no value: ready rises a clock late there and the code on its edge is honoured |
 | pd_current: power-down current at 85 C, clock running | at most 1 uA | 0.27 | 1.41 | ff_hot | missed at ff_hot |
 | supply_current: fast range, full activity | at most 4.5 mA | 3.93 | 3.93 | tt | met |
 | function_typical: burst at tt, fast range, tracking error | at most 1 % | 12.81 | 12.81 | tt fast | missed |
